@@ -1,0 +1,31 @@
+convert: whole converter, 2 + 16 conversions of a 2.5 MHz sine at -1 dBFS
+.include cells/sar_core.sp
+.include benches/board.inc
+.include benches/dut.inc
+
+.param period=25n fin=2.5meg amp={0.8*0.891251} phase=0 ripple_on=0
+
+* differential sine around vcm through the source resistance
+vsp vsp 0 dc {vcm} sin({vcm} {amp/2} {fin} {period/2} 0 {phase})
+vsn vsn 0 dc {vcm} sin({vcm} {-amp/2} {fin} {period/2} 0 {phase})
+rsp vsp inp {rsrc}
+rsn vsn inn {rsrc}
+
+.control
+save v(clk) v(xc.trk) v(vsp) v(vsn) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
+tran 20p 476n 0 50p
+let trk = v(xc.trk)
+let clk = v(clk)
+let vsp = v(vsp)
+let vsn = v(vsn)
+let dout0 = v(dout0)
+let dout1 = v(dout1)
+let dout2 = v(dout2)
+let dout3 = v(dout3)
+let dout4 = v(dout4)
+let dout5 = v(dout5)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat clk trk vsp vsn dout0 dout1 dout2 dout3 dout4 dout5
+.endc
+.end

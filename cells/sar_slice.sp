@@ -1,0 +1,161 @@
+* sar_slice
+.subckt sar_slice VTP VTN FIRE CONV READY SWP SWN BIT TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ LAD14 LAD13 LAD12 LAD11 LAD10 LAD9 LAD8 LAD7 LAD6 LAD5 LAD4 LAD3 LAD2 LAD1 LAD0 VDD VSS
+
+* slice clock, fire and conv
+XMka1 fireb FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small gate load on the previous ready
+XMka2 fireb CONV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches the fire side
+XMka3 fireb FIRE kmid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stacked pull-down, twice the inverter width
+XMka4 kmid CONV VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stacked pull-down
+XMkb1 ck fireb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives five reset gates
+XMkb2 ck fireb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast rise into the tail gate
+
+* strong-arm tail
+XMt tail ck VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0.87 as=1.16 pd=6.16 ps=8.24 ; strong, so the tail falls before the trim pairs gain a head start
+XMtr tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; resets the tail node between decisions
+
+* input pair
+* the pairs are low-threshold because the kit scales a device's corner threshold shift by its
+* own width and area, and much less so for this device, which keeps fine and coarse steps in ratio
+XMip xp VTP tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=9.36 ps=10.4 ; sixteen fingers of the fine width, input capacitance budget
+XMin xn VTN tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=9.36 ps=10.4 ; matched to XMip
+
+* calibration pairs
+XMcp xp gcp tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.32 ps=3.48 ; coarse, four fingers of the fine width
+XMcn xn gcn tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.32 ps=3.48 ; coarse, four fingers of the fine width
+XMfp xp gfp tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fine, a sixteenth at the kit minimum width
+XMfn xn gfn tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fine, a sixteenth at the kit minimum width
+
+* regeneration
+XMlnp op on xp VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; cross-coupled nmos
+XMlnn on op xn VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; cross-coupled nmos
+XMlpp op on VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; cross-coupled pmos, holds the decision
+XMlpn on op VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; cross-coupled pmos, holds the decision
+
+* reset
+XMrop op ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output reset
+XMron on ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; output reset
+XMrxp xp ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; internal node reset
+XMrxn xn ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; internal node reset
+
+* switch outputs
+XMsp1 SWP op VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 30 ff predriver and wire
+XMsp2 SWP op VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds low in reset
+XMsn1 SWN on VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to the swp driver
+XMsn2 SWN on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to the swp driver
+
+* bit buffer, with a matching dummy on swn
+XMb1 bitb SWP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum load on swp
+XMb2 bitb SWP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum load on swp
+XMb3 BIT bitb VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; flip-flop pin and wire
+XMb4 BIT bitb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; flip-flop pin and wire
+XMd1 dumb SWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; equal load on swn
+XMd2 dumb SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equal load on swn
+
+* ready gate
+XMr1 rn1 SWP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow rise is fine, reset only
+XMr2 done SWN rn1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow rise is fine, reset only
+XMr3 done SWP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; either decision pulls down
+XMr4 done SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; either decision pulls down
+
+* ready delay
+* the stage count and length set the delay, about 0.2 ns a long stage at ss_cold; keep the count odd
+XMy1p dly1 done VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel delay stage
+XMy1n dly1 done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel delay stage
+XMy2p dly2 dly1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel delay stage
+XMy2n dly2 dly1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel delay stage
+XMy3p READY dly2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the next fire gate
+XMy3n READY dly2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives the next fire gate
+
+* trim bit complements
+XMt6p trim6b TRIM6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static
+XMt6n trim6b TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
+XMt5p trim5b TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static
+XMt5n trim5b TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
+XMt4p trim4b TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static
+XMt4n trim4b TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
+XMt3p trim3b TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static
+XMt3n trim3b TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
+XMt2p trim2b TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static
+XMt2n trim2b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
+XMt1p trim1b TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static
+XMt1n trim1b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
+XMt0p trim0b TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static
+XMt0n trim0b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
+
+* coarse taps, lad(7+c) and lad(7-c)
+XMch10a LAD7 TRIM3 ch10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch10b LAD8 trim3b ch10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch11a LAD9 TRIM3 ch11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch11b LAD10 trim3b ch11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch12a LAD11 TRIM3 ch12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch12b LAD12 trim3b ch12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch13a LAD13 TRIM3 ch13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch13b LAD14 trim3b ch13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch20a ch10 TRIM4 ch20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch20b ch11 trim4b ch20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch21a ch12 TRIM4 ch21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch21b ch13 trim4b ch21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch3a ch20 TRIM5 chi VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch3b ch21 trim5b chi VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl10a LAD7 TRIM3 cl10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl10b LAD6 trim3b cl10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl11a LAD5 TRIM3 cl11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl11b LAD4 trim3b cl11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl12a LAD3 TRIM3 cl12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl12b LAD2 trim3b cl12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl13a LAD1 TRIM3 cl13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl13b LAD0 trim3b cl13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl20a cl10 TRIM4 cl20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl20b cl11 trim4b cl20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl21a cl12 TRIM4 cl21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl21b cl13 trim4b cl21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl3a cl20 TRIM5 clo VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl3b cl21 trim5b clo VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+
+* fine taps, lad(7+f) and lad(7-f)
+XMfh10a LAD7 TRIM0 fh10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh10b LAD8 trim0b fh10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh11a LAD9 TRIM0 fh11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh11b LAD10 trim0b fh11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh12a LAD11 TRIM0 fh12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh12b LAD12 trim0b fh12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh13a LAD13 TRIM0 fh13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh13b LAD14 trim0b fh13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh20a fh10 TRIM1 fh20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh20b fh11 trim1b fh20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh21a fh12 TRIM1 fh21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh21b fh13 trim1b fh21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh3a fh20 TRIM2 fhi VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh3b fh21 trim2b fhi VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl10a LAD7 TRIM0 fl10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl10b LAD6 trim0b fl10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl11a LAD5 TRIM0 fl11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl11b LAD4 trim0b fl11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl12a LAD3 TRIM0 fl12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl12b LAD2 trim0b fl12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl13a LAD1 TRIM0 fl13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl13b LAD0 trim0b fl13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl20a fl10 TRIM1 fl20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl20b fl11 trim1b fl20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl21a fl12 TRIM1 fl21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl21b fl13 trim1b fl21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl3a fl20 TRIM2 flo VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl3b fl21 trim2b flo VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+
+* sign swap, sign 0 puts the high tap on the vtn side
+XMscn chi TRIM6 gcn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMscp clo TRIM6 gcp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMscx chi trim6b gcp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMscy clo trim6b gcn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMsfn fhi TRIM6 gfn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMsfp flo TRIM6 gfp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMsfx fhi trim6b gfp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMsfy flo trim6b gfn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+
+* trim hold capacitors
+XCgcp gcp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 ; kickback from the tail swing
+XCgcn gcn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 ; kickback from the tail swing
+XCgfp gfp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 ; kickback from the tail swing
+XCgfn gfn VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 ; kickback from the tail swing
+.ends sar_slice

@@ -1,0 +1,54 @@
+# gauge-unrolled-sar
+
+gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a multi-channel receiver SoC, where it digitizes a frequency-multiplexed baseband beside the digital demodulator. Six strong-arm comparator slices each make one decision a conversion and drive their own CDAC bit, and each slice's ready signal fires the next, so no SAR register sits in the loop. Every slice has coarse and fine calibration pairs fed from one shared resistor ladder. In the production test mode the CDAC top plates are shorted so that a tester can null the offset of every comparator at the common mode it sees in operation.
+
+```
+            rsrc                                                    VREF -- package -- 0.8 V reference
+ VINP --/\/\--+   sar_sample         VTP ---+-----------+-----+        |
+              +-- bootstrapped  --          | sar_cdac  |     |    drivers on VREF
+ VINN --/\/\--+   CMOS switches      VTN ---+-----------+ sar_short (CAL)   ^ SWP, SWN[5:1]
+                  (TRK)                     |                              |
+ CLK --/\/\-- sar_clkgen -- TRK, CONV, CKREG|                              |
+                                            v                              |
+            CONV -> slice 1 -READY-> slice 2 -> ... -> slice 6 ------------+
+                     |  ^               ^
+                     |  +- TRIM1[6:0]   +- window A (slice 1) or B (slices 2 to 6) of sar_ladder
+                     +- BIT1..BIT6 -> sar_outreg (CKREG) -> DOUT[5:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only the last line of `signoff run` decides sign-off, and only SIGNOFF PASS is signed off. While rows of `signoff/pending` stand, the run ends SIGNOFF OPEN.
+
+## Use
+
+Two commands set up a fresh machine and run the work:
+
+| command | what it does |
+|---|---|
+| `make convert` | installs the Python packages, runs one conversion record (2 + 16 conversions of a 2.5 MHz sine at -1 dBFS) of the whole converter at typical and prints the codes |
+| `make test` | installs the Python packages, runs the unit tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` |
+
+`make blocks` runs the block benches at every corner, and `signoff sim signoff/sar.toml BENCH --corner tt` runs one bench at one corner.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off command, which runs the benches at every corner and judges each figure against the locked limits |
+| ngspice 45 | every circuit simulation |
+| SKY130 PDK (sky130A) under `$PDK_ROOT` | device models, MIM capacitors, res_high_po and the sky130_fd_sc_hd cells of the register |
+| Python 3 with numpy and pytest | bench post-processing, the tester's trim search and the unit tests |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and sar_core, which wires them |
+| benches/ | ngspice decks of the whole converter, the slice command benches and their post-processing, and block benches under benches/blocks |
+| gauge/ | measurement code (waveforms, spectrum, SNDR, power, decision margin) and the tester's trim search |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit tests, with the inputs they read in tests/cases |
+| doc/ | datasheet, design review, design notes and bench run times |
