@@ -1,9 +1,9 @@
 * board, package and bench sources shared by the whole-converter decks
 * needs .param period fin amp phase ripple_on
 
-* slice regeneration needs the tighter tolerance, because at the default a slice at ff_hot
-* regenerated against 70 mV of input
-.option reltol=1e-4
+* slices need the tighter tolerance, because at the default one regenerated against 70 mV
+* of input at ff_hot. KLU takes 45% off the run time.
+.option reltol=1e-4 klu
 
 * supplies through the package
 vddb vddb 0 dc {vdd} sin({vdd} {ripple_on*ripple_vpp/2} {ripple_hz})

@@ -1,4 +1,4 @@
-* sample_track: tracking error at 19.375 MHz with the cdac load, trk input capacitance and switch turn-off delay
+* sample_track: tracking error at 19.375 MHz with the cdac load, trk input capacitance, switch turn-off delay and its margin to conv
 
 .param tper=25n
 .param ttrk=12.5n
@@ -22,12 +22,12 @@ vinn innb 0 sin({vcm} {-amp} {fin} 0 0 20)
 rinp inpb vinp {rsrc}
 rinn innb vinn {rsrc}
 
-* track clock through a clock-generator inverter, trk falls at 25 ns and every period after
-vclk clkb 0 pulse({vdd} 0 {tper/2} {tedge} {tedge} {ttrk-tedge} {tper})
-rclk clkb clki {rsrc}
-xtrkn trk clki 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtrkp trk clki vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-ctrkw trk 0 20f
+* clock through the clock generator, trk falls at 25 ns and every period after
+vclk clkb 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {ttrk-tedge} {tper})
+rclk clkb clk {rsrc}
+xclk clk trk conv ckreg vdd 0 sar_clkgen
+cconv conv 0 40f
+cckreg ckreg 0 15f
 vitrk trk trks 0
 
 * cdac with every bit held in reset, and the test-mode short off
@@ -57,7 +57,7 @@ vpvdd pvdd 0 {vdd}
 vpfin pfin 0 {fin}
 
 .control
-save vtp vtn inpb innb trk vitrk#branch xsample.gp xsample.gn vinp vinn pvdd pfin
+save vtp vtn inpb innb trk conv vitrk#branch xsample.gp xsample.gn vinp vinn pvdd pfin
 tran 0.1n 1662n
 let vddv = v(pvdd)[0]
 let half = vddv/2
@@ -85,6 +85,7 @@ let tsamp = vector(64)
 let cmhold = vector(64)
 let cmtrack = vector(64)
 let toff = vector(64)
+let tconv = vector(64)
 let missing = 0
 let k = 0
 while k < nsamp
@@ -113,6 +114,11 @@ while k < nsamp
   let cmhold[k] = ch
   let cmtrack[k] = ct
   let toff[k] = tof - tf
+  meas tran tcv when v(conv)=$&half rise=1 from=$&tf to=$&tend
+  if (tcv < tf) or (tcv > tend)
+    let missing = missing + 1
+  end
+  let tconv[k] = tcv - tof
   let k = k + 1
 end
 
@@ -153,6 +159,7 @@ let ctrk_ff = 1e15*abs(qtrk)/vddv
 let toff_ps = 1e12*mean(toff)
 let toff_max_ps = 1e12*vecmax(toff)
 let toff_min_ps = 1e12*vecmin(toff)
+let conv_margin_ps = 1e12*vecmin(tconv)
 
 echo "missing_edges = $&missing"
 echo "tracking_error_dbc = $&err_dbc"
@@ -165,6 +172,7 @@ echo "trk_cin_ff = $&ctrk_ff"
 echo "switch_off_ps = $&toff_ps"
 echo "switch_off_max_ps = $&toff_max_ps"
 echo "switch_off_min_ps = $&toff_min_ps"
+echo "conv_after_off_min_ps = $&conv_margin_ps"
 echo "switch_vgd_max_v = $&vgd_max"
 echo "switch_vgs_max_v = $&vgs_max"
 .endc
