@@ -1,14 +1,19 @@
 import sys
 
-from benches.slicebench import (BenchError, Corner, Lane, bisection, bit_of, decide, decision, deck, records, saves,
-                                set_code, set_input, simulate)
-from gauge.search import TrimSearchError, canonical_code, search
+from benches.slicebench import (DECISION_STEP_PS, OPTIONS, STOP_NS, BenchError, Corner, Lane, bisection,
+                                bit_of, decide, decision, deck, records, saves, set_code, set_input, simulate)
+from gauge.search import T_MAX, T_MIN, TrimSearchError, canonical_code, search
 
 SLICES = 6
 CONVERSIONS = 64
-BISECTION_STEPS = 12
 UNTRIMMED_LIMIT = 0.1
+UNTRIMMED_STEPS = 10
 RESIDUAL_LIMIT = 0.02
+RESIDUAL_STEPS = 9
+
+# a decision near the null regenerates slowly, and at ss_cold READY came after 2.2 ns,
+# so the decisions whose READY is checked run longer than the bisection steps
+DECISION_STOP_NS = 3.5
 
 
 def lanes_of(corner):
@@ -16,34 +21,46 @@ def lanes_of(corner):
     return [Lane(str(k), "A" if k == 1 else "B", cm_a if k == 1 else cm_b) for k in range(1, SLICES + 1)]
 
 
-def untrimmed_and_table(corner, lanes):
-    """Session one: the offset at code 0, then one decision at zero input for every t."""
+def code_sweep(corner, lanes):
+    """The tester's linear sweep: every lane at each canonical code from T_MIN to T_MAX, zero input."""
+    lines = []
+    for t in range(T_MIN, T_MAX + 1):
+        for lane in lanes:
+            lines += set_code(corner, lane, *canonical_code(t))
+        lines += decide(DECISION_STOP_NS, DECISION_STEP_PS)
+        for lane in lanes:
+            lines += decision(lane, f"t{t}")
+    return lines
+
+
+def count_table(corner, lane, rows):
+    """Counts of one slice at every t. A noiseless slice gives the same decision in every
+    conversion, so one decision stands for 64 ones or none."""
+    table = {}
+    for t in range(T_MIN, T_MAX + 1):
+        try:
+            row = rows[f"t{t}", lane.name]
+        except KeyError:
+            raise BenchError(f"slice {lane.name}: no decision at t = {t}") from None
+        table[t] = CONVERSIONS * bit_of(row, corner, f"slice {lane.name} at t = {t}")
+    return table
+
+
+def untrimmed_and_tables(corner, lanes):
+    """Session one: the offset at code 0, then the sweep at zero input."""
     control = [saves(lanes)]
     for lane in lanes:
         control += set_code(corner, lane, 0, 0, 0)
-    control += bisection(corner, lanes, -UNTRIMMED_LIMIT, UNTRIMMED_LIMIT, BISECTION_STEPS, "untrimmed")
+    control += bisection(corner, lanes, -UNTRIMMED_LIMIT, UNTRIMMED_LIMIT, UNTRIMMED_STEPS, "untrimmed",
+                         STOP_NS, DECISION_STEP_PS)
     for lane in lanes:
         control += set_input(lane, 0.0)
-    for t in range(-35, 36):
-        for lane in lanes:
-            control += set_code(corner, lane, *canonical_code(t))
-        control += decide()
-        for lane in lanes:
-            control += decision(lane, f"t{t}")
-    output = simulate(corner, "offset_search", deck(corner, "offset and tester search", lanes, control))
+    control += code_sweep(corner, lanes)
+    output = simulate(corner, "offset_search", deck(corner, "offset and tester search", lanes, control, OPTIONS))
 
-    untrimmed = bisected(corner, output, lanes, "untrimmed", UNTRIMMED_LIMIT)
+    untrimmed = bisected(output, lanes, "untrimmed", UNTRIMMED_LIMIT)
     rows = records(output, "decision")
-    tables = {}
-    for lane in lanes:
-        table = {}
-        for t in range(-35, 36):
-            try:
-                row = rows[f"t{t}", lane.name]
-            except KeyError:
-                raise BenchError(f"slice {lane.name}: no decision at t = {t}") from None
-            table[t] = CONVERSIONS * bit_of(row, corner, f"slice {lane.name} at t = {t}")
-        tables[lane.name] = table
+    tables = {lane.name: count_table(corner, lane, rows) for lane in lanes}
     return untrimmed, tables
 
 
@@ -53,23 +70,27 @@ def residuals(corner, lanes, chosen, tables):
     for lane in lanes:
         control += set_code(corner, lane, chosen[lane.name].sign, chosen[lane.name].coarse, chosen[lane.name].fine)
         control += set_input(lane, 0.0)
-    control += decide()
+    control += decide(DECISION_STOP_NS, DECISION_STEP_PS)
     for lane in lanes:
         control += decision(lane, "repeat")
-    control += bisection(corner, lanes, -RESIDUAL_LIMIT, RESIDUAL_LIMIT, BISECTION_STEPS, "residual")
-    output = simulate(corner, "offset_residual", deck(corner, "offset and tester search", lanes, control))
+    control += bisection(corner, lanes, -RESIDUAL_LIMIT, RESIDUAL_LIMIT, RESIDUAL_STEPS, "residual",
+                         STOP_NS, DECISION_STEP_PS)
+    output = simulate(corner, "offset_residual", deck(corner, "offset and tester search", lanes, control, OPTIONS))
 
     # the repeated decision shows that the second run drew the same mismatch
     rows = records(output, "decision")
     for lane in lanes:
         t = chosen[lane.name].t
-        count = CONVERSIONS * bit_of(rows["repeat", lane.name], corner, f"slice {lane.name} repeat")
-        if count != tables[lane.name][t]:
+        try:
+            row = rows["repeat", lane.name]
+        except KeyError:
+            raise BenchError(f"slice {lane.name}: no repeated decision") from None
+        if CONVERSIONS * bit_of(row, corner, f"slice {lane.name} repeat") != tables[lane.name][t]:
             raise BenchError(f"slice {lane.name}: the decision at t = {t} differs between the two runs")
-    return bisected(corner, output, lanes, "residual", RESIDUAL_LIMIT)
+    return bisected(output, lanes, "residual", RESIDUAL_LIMIT)
 
 
-def bisected(corner, output, lanes, tag, limit):
+def bisected(output, lanes, tag, limit):
     rows = records(output, "bisection")
     found = {}
     for lane in lanes:
@@ -86,7 +107,7 @@ def bisected(corner, output, lanes, tag, limit):
 def main():
     corner = Corner.from_environment()
     lanes = lanes_of(corner)
-    untrimmed, tables = untrimmed_and_table(corner, lanes)
+    untrimmed, tables = untrimmed_and_tables(corner, lanes)
     try:
         chosen = {lane.name: search(tables[lane.name]) for lane in lanes}
     except TrimSearchError as error:

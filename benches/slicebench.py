@@ -9,7 +9,12 @@ TAPS = 15
 STOP_NS = 2.2
 PRE_STOP_NS = 1.8
 STEP_PS = 10
-DECISION_STEP_PS = 10
+
+# a 50 ps step at reltol 1e-4 lands within 0.1 mV of a 5 ps step at the default reltol,
+# where a 10 ps step at the default reltol missed by up to 2.2 mV
+DECISION_STEP_PS = 50
+OPTIONS = "reltol=1e-4 klu"
+
 CONV_DELAY_NS = 0.3
 EDGE_NS = 0.3
 
@@ -150,7 +155,7 @@ def pre_regeneration(corner, lane, tag):
     ]
 
 
-def bisection(corner, lanes, low, high, steps, tag):
+def bisection(corner, lanes, low, high, steps, tag, stop_ns=STOP_NS, step_ps=DECISION_STEP_PS):
     """Threshold of VTP - VTN for every lane at once, by bisection on real decisions."""
     lines = []
     for lane in lanes:
@@ -166,7 +171,7 @@ def bisection(corner, lanes, low, high, steps, tag):
                 f"alter vinn{n} dc = $&vn{n}",
                 f"set mid{n} = $&mid{n}",
             ]
-        lines += decide()
+        lines += decide(stop_ns, step_ps)
         lines.append("let last = length(time) - 1")
         for lane in lanes:
             n = lane.name
@@ -194,12 +199,13 @@ def saves(lanes, internal=False):
     return "save " + " ".join(nodes)
 
 
-def deck(corner, title, lanes, control):
+def deck(corner, title, lanes, control, options=""):
     return (
         f"* {title}\n"
         f".include {corner.header}\n"
-        f".include {corner.netlist}\n\n"
-        + fixture(corner, lanes)
+        f".include {corner.netlist}\n"
+        + (f".option {options}\n" if options else "")
+        + "\n" + fixture(corner, lanes)
         + "\n.control\noption noinit\n" + "\n".join(control) + "\n.endc\n.end\n"
     )
 

@@ -1,6 +1,6 @@
 import sys
 
-from benches.slicebench import (PRE_STOP_NS, STEP_PS, BenchError, Corner, Lane, bisection, decide, decision, deck, pre_regeneration,
+from benches.slicebench import (OPTIONS, PRE_STOP_NS, STEP_PS, BenchError, Corner, Lane, bisection, decide, decision, deck, pre_regeneration,
                                 records, saves, set_code, set_input, simulate, threshold)
 
 GUESS_MV = 2.0
@@ -97,7 +97,7 @@ def main():
 
     # first pass around a guessed step
     guess = {(lane.name, code): GUESS_MV * correction(*code) for lane in lanes for code in table_codes()}
-    text = deck(corner, "trim table, first pass", lanes, pass_lines(corner, lanes, guess, SPREAD_MV))
+    text = deck(corner, "trim table, first pass", lanes, pass_lines(corner, lanes, guess, SPREAD_MV), OPTIONS)
     first = estimates(simulate(corner, "trim_first", text), lanes, guess, SPREAD_MV)
 
     # second pass centred on the first estimate, then decisions at three codes
@@ -109,7 +109,7 @@ def main():
         low = min(first[lane.name, code] for lane in lanes) - 10
         high = max(first[lane.name, code] for lane in lanes) + 10
         control += bisection(corner, lanes, low * 1e-3, high * 1e-3, 12, "{}_{}_{}".format(*code))
-    text = deck(corner, "trim table, centred pass and decision check", lanes, control)
+    text = deck(corner, "trim table, centred pass and decision check", lanes, control, OPTIONS)
     output = simulate(corner, "trim_centred", text)
     second = estimates(output, lanes, first, CENTRED_SPREAD_MV)
 

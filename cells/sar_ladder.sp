@@ -2,15 +2,16 @@
 .subckt sar_ladder LADA14 LADA13 LADA12 LADA11 LADA10 LADA9 LADA8 LADA7 LADA6 LADA5 LADA4 LADA3 LADA2 LADA1 LADA0
 + LADB14 LADB13 LADB12 LADB11 LADB10 LADB9 LADB8 LADB7 LADB6 LADB5 LADB4 LADB3 LADB2 LADB1 LADB0 VDD VREF
 
-* 67 equal units from vref to vdd, so every tap is a fixed fraction of vdd - vref
+* 72 equal units from vref to vdd, so every tap is a fixed fraction of vdd - vref
 * the body goes to vref, the quiet decoupled rail, to keep supply ripple off the taps
 
 * below window a
-XRlo1 VREF nb1 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; about 1.46 kohm a unit, 10 ua at tt
+XRlo1 VREF nb1 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; about 1.46 kohm a unit, 9.5 ua at tt
 XRlo2 nb1 nb2 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
-XRlo3 nb2 LADA0 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
+XRlo3 nb2 nb3 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
+XRlo4 nb3 LADA0 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
 
-* window a, centre 10 units up
+* window a, centre 11 units up
 XRa0 LADA0 LADA1 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; one tap step, vs/2
 XRa1 LADA1 LADA2 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; one tap step, vs/2
 XRa2 LADA2 LADA3 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; one tap step, vs/2
@@ -27,9 +28,10 @@ XRa12 LADA12 LADA13 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; one tap step, 
 XRa13 LADA13 LADA14 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; one tap step, vs/2
 
 * between the windows
-XRmid LADA14 LADB0 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
+XRmid1 LADA14 nm1 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
+XRmid2 nm1 LADB0 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
 
-* window b, centre 25 units up
+* window b, centre 27 units up
 XRb0 LADB0 LADB1 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; one tap step, vs/2
 XRb1 LADB1 LADB2 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; one tap step, vs/2
 XRb2 LADB2 LADB3 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; one tap step, vs/2
@@ -80,5 +82,8 @@ XRhi31 nt30 nt31 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
 XRhi32 nt31 nt32 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
 XRhi33 nt32 nt33 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
 XRhi34 nt33 nt34 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
-XRhi35 nt34 VDD VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
+XRhi35 nt34 nt35 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
+XRhi36 nt35 nt36 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
+XRhi37 nt36 nt37 VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
+XRhi38 nt37 VDD VREF sky130_fd_pr__res_high_po w=0.35 l=0.5 ; unit
 .ends sar_ladder

@@ -15,20 +15,21 @@ XMt tail ck VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0.87 as=1.16 pd=
 XMtr tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; resets the tail node between decisions
 
 * input pair
-* the pairs are low-threshold because the kit scales a device's corner threshold shift by its
-* own width and area, and much less so for this device, which keeps fine and coarse steps in ratio
-XMip xp VTP tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=9.36 ps=10.4 ; sixteen fingers of the fine width, input capacitance budget
+XMip xp VTP tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=9.36 ps=10.4 ; sixteen fingers, input capacitance budget
 XMin xn VTN tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=9.36 ps=10.4 ; matched to XMip
 
 * calibration pairs
-XMcp xp gcp tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.32 ps=3.48 ; coarse, four fingers of the fine width
-XMcn xn gcn tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.32 ps=3.48 ; coarse, four fingers of the fine width
-XMfp xp gfp tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fine, a sixteenth at the kit minimum width
-XMfn xn gfn tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fine, a sixteenth at the kit minimum width
+* a quarter and a sixteenth of the input pair's w/l at twice its length
+* the kit scales a device's corner threshold shift by its own length, width and area, so these
+* pairs shift less than the input pair and offset the growth of the ladder step with vdd
+XMcp xp gcp tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.3 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 ; coarse, four fingers of the fine device
+XMcn xn gcn tail VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.3 nf=4 ad=0.4872 as=0.7308 pd=4.52 ps=6.78 ; coarse, four fingers of the fine device
+XMfp xp gfp tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fine, w/l of 2.8
+XMfn xn gfn tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fine, w/l of 2.8
 
 * regeneration
-XMlnp op on xp VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; cross-coupled nmos
-XMlnn on op xn VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; cross-coupled nmos
+XMlnp op on xp VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; cross-coupled nmos, wide because its mismatch led the offset
+XMlnn on op xn VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; matched to XMlnp
 XMlpp op on VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; cross-coupled pmos, holds the decision
 XMlpn on op VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; cross-coupled pmos, holds the decision
 

@@ -18,6 +18,33 @@ Bit 2 settled too slowly
 Bench clock inverted
    The first cdac_settle run had the TRK source inverted, so the top plates floated and the gain read 0.19. The bench was corrected.
 
+Comparator slice and ladder
+---------------------------
+
+Fine step far from a quarter of the coarse step at the corners
+   With standard-threshold devices the fine step at ss was 0.99 mV against a coarse step of 1.76 mV, where a ratio of four was planned. The kit scales each MOSFET's corner threshold shift by the instance's own W and W L, so the narrow fine pair moved about 2.8 times as far as the input pair. All three pairs became low-threshold devices, where the ratio is about two.
+
+Trim range short at ss_cold
+   The fine step still spread by 2.4 between ss_cold and ff_hot, against the 2.1 that the range and step limits allow together. Vs follows VDD - VREF (1.44 times between the corners), and the trim pairs' share of the gain rose with the window centres. A wider tail (5 to 10 um) brought the spread to 2.4, and the trim bench gave 49.1 mV of range at ss_cold. The calibration pairs now sit at twice the input pair's length with a quarter and a sixteenth of its W/L, so their corner shift is smaller than the input pair's, and the ladder grew from 67 to 72 units. The range at ss_cold is 58.9 mV and the largest fine step at ff_hot 2.57 mV (trim).
+
+Ready delay too long
+   Four long-channel stages gave 1.1 ns from decision to READY at ss_cold. Two stages give 0.64 ns, which still covers the 0.40 ns that bit 1 takes to settle there.
+
+Decisions wrong at a coarse time step
+   Thresholds found with a 40 ps maximum step were off by up to 7 mV at the ends of the trim range, and a 10 ps step at the default reltol still missed a 5 ps reference by 2.2 mV. The slice benches run a 50 ps step at reltol = 1e-4, which lands within 0.1 mV of the reference.
+
+Offset bench too slow
+   The first offset bench took 8.4 CPU-min a sample with 12-step bisections. Ten- and nine-step bisections, one ngspice session for the whole sweep of 71 codes and KLU bring it to 4.4 CPU-min a sample, with the same figures as without KLU.
+
+READY late near the null at ss_cold
+   Six of eight ss_cold samples failed because READY had not risen 2.2 ns after firing, since a decision close to the null regenerates slowly. Decisions whose READY is checked now run for 3.5 ns.
+
+Balanced operating point
+   An AC input-capacitance measurement with CONV high found the latch balanced with both outputs low. The input capacitance is taken from the charge drawn by a 10 mV step in a transient instead.
+
+Untrimmed offset led by the latch
+   The latch NMOS (1.5 um) set most of the untrimmed offset. At 3 um the worst slice of one seed fell from 18.8 to 11.9 mV, for under 10 ps of decision time at ss_cold. Widening the latch PMOS made no difference.
+
 Sampler and short
 -----------------
 
@@ -78,8 +105,14 @@ Benches
 Measures inside the control section
    A ``.meas`` with ``param=`` fails in a deck run from ``.control`` ("insertnumber fails"), and ``.meas`` results are not vectors there. Measures are written inside ``.control`` with ``let`` and ``echo``.
 
+Vectors lost between transients
+   A ``let`` vector disappears once a new transient plot becomes current, which broke the first code tables of the offset bench. Values that must survive several transients are kept in the ``const`` plot or in shell variables.
+
 Slices regenerated the wrong way in the whole converter
    At ff_hot the first convert run gave errors of 8 LSB. A slice fired with 73 mV on its inputs and regenerated against it, because a 50 ps maximum step at the default reltol integrates the strong-arm too coarsely. The whole-converter decks now set reltol = 1e-4, which gives the right decision at the same step (a 10 ps step did too, at three times the cost), and KLU, which takes 45% off the run time. A conversion now costs about 30 s of one core, 20% above the 15 to 25 s of the plan.
 
 VREF droop over budget
    With 81 pF of MIM on VREF, one bit-1 charge packet (0.4 pC) drooped VREF by 3.5 to 3.8 mV against the 3 mV budget. 112 pF with a 56 pF damping leg through 6 ohm gives 2.6 to 2.8 mV at every corner (decap_ring).
+
+Converter gain 1% low
+   The ripple record at tt read a gain of 0.991 (a least-squares fit of code against the sampled input), so inputs just past a code edge near full scale converted one code low and the quantization pattern raised the bin-5 spur to -44.0 dBFS. The sampler loses 0.5% of the input and Cp came out near 1.8 Cu where 2 Cu was planned. An 18 fF MIM on each top plate brings the node to about 64.3 Cu.

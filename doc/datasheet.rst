@@ -1,0 +1,64 @@
+gauge-unrolled-sar datasheet
+============================
+
+gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130. The input is sampled on the top plates of a binary differential CDAC by a bootstrapped switch. Six identical strong-arm slices then make one decision each, drive their own CDAC bit directly and fire the next slice through their ready output, so no SAR register sits in the conversion loop. Each slice carries a coarse and a fine calibration pair, fed through its own tap switches from one resistor ladder, so the offset of every comparator can be nulled in production test.
+
+Every figure on this page names the bench that made it and comes from the schematic (transistor-level ngspice with the kit's models, junction areas and estimated wire loads). No block is drawn yet, and the behavioural model is not written yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VINP, VINN
+     - in
+     - differential input, 1.6 Vpp full scale around 0.9 V
+   * - CLK
+     - in
+     - conversion clock, high while tracking, 50% duty
+   * - CAL
+     - in
+     - test mode, shorts the CDAC top plates
+   * - TRIM1[6:0] .. TRIM6[6:0]
+     - in
+     - trim code of each slice, {sign, coarse[2:0], fine[2:0]}
+   * - DOUT[5:0]
+     - out
+     - output code, one clock of latency
+   * - VREF
+     - supply
+     - 0.8 V reference
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+Operation
+---------
+
+While CLK is high the converter tracks. The falling CLK edge takes the sample and, after the clock generator's delay, CONV fires slice 1. Slice k decides, switches bit k of the CDAC and raises READY, which fires slice k+1. The rising CLK edge clocks the six decisions into the output register and ends the conversion, and CONV then falls so that every slice resets at once. DOUT = 32 BIT1 + 16 BIT2 + ... + BIT6, and +0.8 V differential reads code 63.
+
+Bit 1 moves only one side of the CDAC and lifts the common mode from 0.9 to 1.1 V, and bits 2 to 5 move charge between the sides at that level. Slice 1 therefore decides at 0.9 V with ladder window A, and slices 2 to 6 at 1.1 V with window B.
+
+Trim
+----
+
+The correction of a slice is t = s (4 coarse + fine) fine steps, where s is +1 for sign 0. A positive t raises the threshold that VTP - VTN must pass for a 1. The coarse and fine pairs have a quarter and a sixteenth of the input pair's W/L, at twice its length, which keeps their corner shifts below the input pair's. The ladder is one res_high_po string of 72 units from VREF to VDD, drawing 9.5 uA at tt.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Block figures
+-------------
+
+BLOCK_TABLE
+
+Not yet measured
+----------------
+
+The test mode (sequencer, tester run on the whole converter), the behavioural model (SNDR near Nyquist, DNL, INL, agreement with the transistors) and the drawn slice are not built yet, so their rows stand open in ``signoff/pending``. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges.
