@@ -56,7 +56,144 @@ PERFORMANCE_TABLE
 Block figures
 -------------
 
-BLOCK_TABLE
+Block benches (``make blocks``, schematic). The CDAC and slice benches load their blocks with kit-device estimates of the neighbouring blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget
+     - Bench
+   * - sar_sample
+     - on-resistance over 0.5 to 1.3 V, largest
+     - 46.3 ohm
+     - 48.3 ohm
+     - 49.3 ohm
+     - under 100 ohm
+     - sample_ron
+   * - sar_sample
+     - tracking distortion at 19.4 MHz after gain and phase
+     - -74.1 dBc
+     - -77.3 dBc
+     - -72.3 dBc
+     - under -50 dBc
+     - sample_track
+   * - sar_sample
+     - tracking error at 19.4 MHz, held minus source
+     - -37.3 dBc
+     - -38.4 dBc
+     - -37.4 dBc
+     - 
+     - sample_track
+   * - sar_sample
+     - worst gate voltage over VDD, boosted network
+     - 7.4 mV
+     - 7.0 mV
+     - 8.9 mV
+     - none
+     - sample_ron
+   * - sar_cdac
+     - bit-1 settling to 6 mV
+     - 0.25 ns
+     - 0.40 ns
+     - 0.19 ns
+     - 0.6 ns
+     - cdac_settle
+   * - sar_cdac
+     - bit-2 settling to 6 mV
+     - 0.29 ns
+     - 0.38 ns
+     - 0.25 ns
+     - 0.4 ns
+     - cdac_settle
+   * - sar_cdac
+     - VTP - VTN after bit 1 in test mode
+     - 0.008 mV
+     - -0.32 mV
+     - 0.06 mV
+     - 
+     - cdac_cal
+   * - sar_short
+     - on-resistance over 0.9 to 1.1 V, largest
+     - 961 ohm
+     - 1641 ohm
+     - 780 ohm
+     - under 2 kohm
+     - short_ron
+   * - sar_slice
+     - decision for 12.5 mV at 0.9 V common mode
+     - 0.40 ns
+     - 0.58 ns
+     - 0.32 ns
+     - 1.0 ns at ss_cold
+     - slice_decision
+   * - sar_slice
+     - decision for 12.5 mV at 1.1 V common mode
+     - 0.39 ns
+     - 0.56 ns
+     - 0.31 ns
+     - 0.7 ns at ss_cold
+     - slice_decision
+   * - sar_slice
+     - input capacitance in reset, after the decision
+     - 4.2, 8.0 fF
+     - 4.1, 8.4 fF
+     - 4.3, 9.0 fF
+     - 6 fF
+     - slice_input
+   * - sar_ladder
+     - string current
+     - 9.5 uA
+     - 7.2 uA
+     - 12.4 uA
+     - 30 uA
+     - slice_ladder
+   * - sar_ladder
+     - window A and B centres
+     - 0.953, 1.175 V
+     - 0.925, 1.108 V
+     - 0.980, 1.243 V
+     - 
+     - slice_ladder
+   * - sar_clkgen
+     - CLK fall to CONV rise
+     - 629 ps
+     - 913 ps
+     - 483 ps
+     - 
+     - clkgen_order
+   * - sar_clkgen
+     - CKREG rise to CONV fall
+     - 243 ps
+     - 363 ps
+     - 190 ps
+     - at least 150 ps
+     - clkgen_order
+   * - sar_outreg
+     - setup time, clock to output
+     - 43, 209 ps
+     - 57, 389 ps
+     - 34, 141 ps
+     - 
+     - clkgen_register
+   * - sar_decap
+     - VREF droop for one bit-1 packet
+     - 2.8 mV
+     - 2.6 mV
+     - 2.8 mV
+     - 3 mV
+     - decap_ring
+   * - sar_decap
+     - VDD peak to peak for a 2.2 mA step
+     - 16.6 mV
+     - 13.8 mV
+     - 20.0 mV
+     - 30 mV
+     - decap_ring
 
 Not yet measured
 ----------------

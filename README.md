@@ -18,7 +18,26 @@ gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a mul
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor-level ngspice with the SKY130 models), made by the run named beside it. Offset and trim are the worst over six slices, and over 8 fixed-seed mismatch samples for the offset rows.
+
+| figure | value | limit | corner | run |
+|---|---|---|---|---|
+| largest code error, 2.5 MHz at -1 dBFS | 1 LSB | at most 1 LSB | tt, ss_cold, ff_hot | `signoff run signoff/sar.toml`, bench convert |
+| residual offset after the tester search | RESID | at most 4.5 mV | tt, ss_cold, ff_hot | same run, bench offset |
+| untrimmed offset (quoted) | UNTRIM | none | tt, ss_cold, ff_hot | same run, bench offset |
+| trim range | 58.9 mV | at least 50 mV | ss_cold (67.2 at tt, 75.5 at ff_hot) | same run, bench trim |
+| smallest fine step | 1.81 mV | at least 0.8 mV | ss_cold | same run, bench trim |
+| largest fine step | 2.57 mV | at most 3 mV | ff_hot | same run, bench trim |
+| coarse/fine overlap | 6.2 mV | at least 0 | ss_cold | same run, bench trim |
+| last decision to next sampling edge, 40 MS/s | 6.33 ns | at least 2 ns | ss_cold | same run, bench timing |
+| last decision to next sampling edge, 50 MS/s (stretch) | 5.86 ns | at least 2 ns | tt | same run, bench timing50 |
+| spur from 30 mVpp supply ripple | -49.3 dBFS | at most -44 dBFS | tt | same run, bench ripple |
+| SNDR of the ripple record, 4.375 MHz, 64 points | 37.8 dB | | tt | same run, bench ripple |
+| power from VDD and VREF at 40 MS/s | 318 uW | at most 600 uW | tt | same run, bench power |
+| SNDR near Nyquist after trim, model | not built | at least 34 dB | all | pending |
+| model against transistors | not built | within 1.5 dB | tt | pending |
+| test-mode counts, sequencer, flow | not built | | tt | pending |
+
 
 Only the last line of `signoff run` decides sign-off, and only SIGNOFF PASS is signed off. While rows of `signoff/pending` stand, the run ends SIGNOFF OPEN.
 
