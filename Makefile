@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := $(shell sed -n '/^\# block benches/,$$ s/^name = "\(.*\)"/\1/p' $(CONFIG))
 SIGNOFF := signoff
 
-.PHONY: all setup tools convert test pytest signoff blocks timing-table clean
+.PHONY: all setup tools convert test pytest signoff blocks plots clean
 
 all: test
 
@@ -42,6 +42,13 @@ blocks: setup tools
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner | tee build/blocks/$$bench.$$corner.log; \
 	done; done
+
+# doc/convert_tt.png and doc/ripple_tt.png, from fresh runs at tt
+plots: setup tools
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-plots.txt
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/plots/convert
+	$(SIGNOFF) sim $(CONFIG) ripple --corner tt --out build/plots/ripple
+	$(PYTHON) doc/plots.py build/plots/convert/spec/convert/tt build/plots/ripple/spec/ripple/tt
 
 clean:
 	rm -rf build

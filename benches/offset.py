@@ -10,6 +10,7 @@ UNTRIMMED_LIMIT = 0.1
 UNTRIMMED_STEPS = 10
 RESIDUAL_LIMIT = 0.02
 RESIDUAL_STEPS = 9
+REPEAT_TOLERANCE_MV = 0.3
 
 # a decision near the null regenerates slowly, and at ss_cold READY came after 2.2 ns,
 # so the decisions whose READY is checked run longer than the bisection steps
@@ -77,17 +78,27 @@ def residuals(corner, lanes, chosen, tables):
                          STOP_NS, DECISION_STEP_PS)
     output = simulate(corner, "offset_residual", deck(corner, "offset and tester search", lanes, control, OPTIONS))
 
-    # the repeated decision shows that the second run drew the same mismatch
-    rows = records(output, "decision")
+    residual = bisected(output, lanes, "residual", RESIDUAL_LIMIT)
+    check_repeat(corner, lanes, chosen, tables, records(output, "decision"), residual)
+    return residual
+
+
+def check_repeat(corner, lanes, chosen, tables, rows, residual):
+    """The repeated decision shows that the second run drew the same mismatch.
+
+    A slice whose chosen code sits within a fraction of a millivolt of its null can decide
+    either way after another history of decisions, so a differing repeat is accepted only
+    that close to the null."""
     for lane in lanes:
         t = chosen[lane.name].t
         try:
             row = rows["repeat", lane.name]
         except KeyError:
             raise BenchError(f"slice {lane.name}: no repeated decision") from None
-        if CONVERSIONS * bit_of(row, corner, f"slice {lane.name} repeat") != tables[lane.name][t]:
-            raise BenchError(f"slice {lane.name}: the decision at t = {t} differs between the two runs")
-    return bisected(output, lanes, "residual", RESIDUAL_LIMIT)
+        repeated = CONVERSIONS * bit_of(row, corner, f"slice {lane.name} repeat")
+        if repeated != tables[lane.name][t] and abs(residual[lane.name]) > REPEAT_TOLERANCE_MV:
+            raise BenchError(f"slice {lane.name}: the decision at t = {t} differs between the two runs "
+                             f"with {residual[lane.name]:.3f} mV of residual offset")
 
 
 def bisected(output, lanes, tag, limit):

@@ -67,6 +67,6 @@ Each bench was timed once with ``/usr/bin/time`` around ``signoff sim signoff/sa
      - as at tt
      - 20 min
 
-A whole-converter conversion costs about 29 s of one core, above the 15 to 25 s that the plan allowed. The tighter tolerance that the slices need (see the design notes) costs about twice the time at the default, and KLU wins back 45% of it.
+A whole-converter conversion costs about 29 s of one core, above the 15 to 25 s budgeted. The tighter tolerance that the slices need (see the design notes) costs about twice the time at the default, and KLU wins back 45% of it.
 
 The offset row runs 8 mismatch samples at each of three corners, so the offset bench costs about 105 CPU-min in a whole signoff run, the largest share. The ripple bench is the longest single run and sets the least wall time of a signoff run. The block benches (``make blocks``) took 11 CPU-min for all eleven at three corners.

@@ -51,7 +51,84 @@ The correction of a slice is t = s (4 coarse + fine) fine steps, where s is +1 f
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Whole converter and slices, schematic, from ``signoff run signoff/sar.toml``. Offset and trim figures are the worst of six slices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Corner
+     - Bench
+   * - Largest code error, 2.5 MHz at -1 dBFS
+     - 1 LSB
+     - at most 1 LSB
+     - tt, ss_cold, ff_hot
+     - convert
+   * - Residual offset after the tester search
+     - 2.46 mV (ff_hot)
+     - at most 4.5 mV
+     - tt, ss_cold, ff_hot, 8 samples each
+     - offset
+   * - Untrimmed offset
+     - 15.7 mV
+     - quoted
+     - tt, ss_cold, ff_hot, 8 samples each
+     - offset
+   * - Trim range
+     - 58.9 mV (67.2 at tt, 75.5 at ff_hot)
+     - at least 50 mV
+     - ss_cold
+     - trim
+   * - Fine step
+     - 1.81 to 2.57 mV
+     - 0.8 to 3 mV
+     - ss_cold, ff_hot
+     - trim
+   * - Coarse/fine overlap
+     - 6.2 mV
+     - at least 0
+     - ss_cold
+     - trim
+   * - Last decision to next sampling edge, 40 MS/s
+     - 6.33 ns
+     - at least 2 ns
+     - ss_cold
+     - timing
+   * - Last decision to next sampling edge, 50 MS/s
+     - 5.86 ns
+     - at least 2 ns (stretch)
+     - tt
+     - timing50
+   * - Spur from 30 mVpp, 3.125 MHz supply ripple
+     - -49.3 dBFS
+     - at most -44 dBFS
+     - tt
+     - ripple
+   * - SNDR, 4.375 MHz at -1 dBFS, 64 points, ripple on
+     - 37.8 dB
+     - 
+     - tt
+     - ripple
+   * - Power from VDD and VREF, ladder included, 40 MS/s
+     - 318 uW (282 uW VDD, 36 uW VREF)
+     - at most 600 uW
+     - tt
+     - power
+   * - Full-scale gain, fitted to the convert record
+     - 1.004
+     - 
+     - tt, ss_cold, ff_hot
+     - convert
+
+.. figure:: convert_tt.png
+
+   Codes of the convert record against the ideal 6-bit quantizer, schematic at tt (``signoff sim signoff/sar.toml convert --corner tt``, plotted by ``doc/plots.py`` through ``make plots``).
+
+.. figure:: ripple_tt.png
+
+   Spectrum of the ripple record, schematic at tt (``signoff sim signoff/sar.toml ripple --corner tt``, plotted by ``doc/plots.py``). The ripple falls in bin 5, and the row judges bins 2, 5 and 12.
 
 Block figures
 -------------

@@ -22,7 +22,7 @@ Comparator slice and ladder
 ---------------------------
 
 Fine step far from a quarter of the coarse step at the corners
-   With standard-threshold devices the fine step at ss was 0.99 mV against a coarse step of 1.76 mV, where a ratio of four was planned. The kit scales each MOSFET's corner threshold shift by the instance's own W and W L, so the narrow fine pair moved about 2.8 times as far as the input pair. All three pairs became low-threshold devices, where the ratio is about two.
+   With standard-threshold devices the fine step at ss was 0.99 mV, where a quarter of the coarse step gave 1.76 mV. The kit scales each MOSFET's corner threshold shift by the instance's own W and W L, so the narrow fine pair moved about 2.8 times as far as the input pair. All three pairs became low-threshold devices, where the ratio is about two.
 
 Trim range short at ss_cold
    The fine step still spread by 2.4 between ss_cold and ff_hot, against the 2.1 that the range and step limits allow together. Vs follows VDD - VREF (1.44 times between the corners), and the trim pairs' share of the gain rose with the window centres. A wider tail (5 to 10 um) brought the spread to 2.4, and the trim bench gave 49.1 mV of range at ss_cold. The calibration pairs now sit at twice the input pair's length with a quarter and a sixteenth of its W/L, so their corner shift is smaller than the input pair's, and the ladder grew from 67 to 72 units. The range at ss_cold is 58.9 mV and the largest fine step at ff_hot 2.57 mV (trim).
@@ -38,6 +38,9 @@ Offset bench too slow
 
 READY late near the null at ss_cold
    Six of eight ss_cold samples failed because READY had not risen 2.2 ns after firing, since a decision close to the null regenerates slowly. Decisions whose READY is checked now run for 3.5 ns.
+
+Repeated decision at the null
+   The first whole signoff run failed one ss_cold sample because slice 5 decided 0 at its chosen code in the sweep and 1 when the second session repeated that code. Its residual offset was 0.12 mV, so another history of decisions was enough to tip it. The repeat must now agree only where the residual exceeds 0.3 mV, four steps of the residual bisection.
 
 Balanced operating point
    An AC input-capacitance measurement with CONV high found the latch balanced with both outputs low. The input capacitance is taken from the charge drawn by a 10 mV step in a transient instead.
@@ -91,7 +94,7 @@ TRK-to-CONV order margin at ff_hot
    With minimum-length inverters, CONV rose only 205 ps after TRK fell at ff_hot. A channel length of 0.25 um in that chain gives 278 ps (clkgen_order).
 
 CONV too close behind the switch at ff_hot
-   With the real sampler, CONV rose only 93 ps after the switch was off at ff_hot, below the 100 ps the timing plan asks for. Two more 0.25 um inverters in the TRK-to-CONV chain give 182 ps at ff_hot (sample_track), and CLK to CONV at ss_cold grows from 746 to 913 ps (clkgen_order).
+   With the real sampler, CONV rose only 93 ps after the switch was off at ff_hot, below the 100 ps that the timing budget asks for. Two more 0.25 um inverters in the TRK-to-CONV chain give 182 ps at ff_hot (sample_track), and CLK to CONV at ss_cold grows from 746 to 913 ps (clkgen_order).
 
 Package resonance barely damped
    The package inductance resonated with the decoupling near 366 MHz at a Q near 10, and 10 mV was still on VDD 5 ns after a 2 mA step. RC damping legs (100 pF MOS through 4.5 ohm of res_high_po on VDD, 40 pF MIM through 7 ohm on VREF) bring the peak impedance from 40 to 50 ohm down to 8 to 15 ohm (decap_ring).
@@ -109,10 +112,10 @@ Vectors lost between transients
    A ``let`` vector disappears once a new transient plot becomes current, which broke the first code tables of the offset bench. Values that must survive several transients are kept in the ``const`` plot or in shell variables.
 
 Slices regenerated the wrong way in the whole converter
-   At ff_hot the first convert run gave errors of 8 LSB. A slice fired with 73 mV on its inputs and regenerated against it, because a 50 ps maximum step at the default reltol integrates the strong-arm too coarsely. The whole-converter decks now set reltol = 1e-4, which gives the right decision at the same step (a 10 ps step did too, at three times the cost), and KLU, which takes 45% off the run time. A conversion now costs about 30 s of one core, 20% above the 15 to 25 s of the plan.
+   At ff_hot the first convert run gave errors of 8 LSB. A slice fired with 73 mV on its inputs and regenerated against it, because a 50 ps maximum step at the default reltol integrates the strong-arm too coarsely. The whole-converter decks now set reltol = 1e-4, which gives the right decision at the same step (a 10 ps step did too, at three times the cost), and KLU, which takes 45% off the run time. A conversion now costs about 30 s of one core, 20% above the 15 to 25 s budgeted.
 
 VREF droop over budget
    With 81 pF of MIM on VREF, one bit-1 charge packet (0.4 pC) drooped VREF by 3.5 to 3.8 mV against the 3 mV budget. 112 pF with a 56 pF damping leg through 6 ohm gives 2.6 to 2.8 mV at every corner (decap_ring).
 
 Converter gain 1% low
-   The ripple record at tt read a gain of 0.991 (a least-squares fit of code against the sampled input), so inputs just past a code edge near full scale converted one code low and the quantization pattern raised the bin-5 spur to -44.0 dBFS. The sampler loses 0.5% of the input and Cp came out near 1.8 Cu where 2 Cu was planned. An 18 fF MIM on each top plate brings the node to about 64.3 Cu.
+   The ripple record at tt read a gain of 0.991 (a least-squares fit of code against the sampled input), so inputs just past a code edge near full scale converted one code low and the quantization pattern raised the bin-5 spur to -44.0 dBFS. The sampler loses 0.5% of the input and Cp came out near 1.8 Cu where 2 Cu was planned. An 18 fF MIM on each top plate brings the node to about 64.3 Cu. The fitted gain is now 1.004 at every corner (convert), and the ripple spur fell to -49.3 dBFS (ripple).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. Each worked concrete cases through the plan (ordinary operation, limits and mode changes, and the budgets) by reading and arithmetic. The device figures behind the two switch findings were checked with an ngspice operating point on the ss models at -40 C and 1.62 V. Every finding below was fixed in the plan before design started, and no limit of the specification was eased.
+The architecture was reviewed against the specification before any circuit was designed. Concrete cases were worked through it (ordinary operation, limits and mode changes, and the budgets) by reading and arithmetic, and the device figures behind the two switch findings were checked with an ngspice operating point on the ss models at -40 C and 1.62 V. Every finding below was fixed in the architecture before design started, and no limit of the specification was eased.
 
 Pending keys refer to rows of ``signoff/pending``. Benches are those of ``signoff/sar.toml``, block benches are run by ``make blocks``.
 
@@ -67,5 +67,5 @@ Pending keys refer to rows of ``signoff/pending``. Benches are those of ``signof
    * - 11
      - The error budget was written in uV^2 where mV^2 was meant.
      - minor
-     - Corrected in the plan.
+     - Corrected in the architecture.
      - none needed

@@ -135,3 +135,20 @@ def test_code_sweep_visits_every_canonical_code():
     assert [line.split()[2] for line in echoes][:2] == ["t-35", "t-34"]
 
 
+
+
+def test_repeat_may_differ_only_at_the_null():
+    from benches.offset import check_repeat
+    from gauge.search import search
+
+    table = count_table(CORNER, LANES[0], sweep_rows(-9))
+    chosen = {"a": search(table)}
+    assert chosen["a"].t == -9 and table[-9] == 0
+    same = {("repeat", "a"): [-1.7, 1.8]}
+    flipped = {("repeat", "a"): [1.7, 1.8]}
+    check_repeat(CORNER, LANES[:1], chosen, {"a": table}, same, {"a": 2.1})
+    check_repeat(CORNER, LANES[:1], chosen, {"a": table}, flipped, {"a": 0.12})
+    with pytest.raises(BenchError):
+        check_repeat(CORNER, LANES[:1], chosen, {"a": table}, flipped, {"a": -0.9})
+    with pytest.raises(BenchError):
+        check_repeat(CORNER, LANES[:1], chosen, {"a": table}, {}, {"a": 0.1})

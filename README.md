@@ -23,8 +23,8 @@ Every figure below is from the schematic (transistor-level ngspice with the SKY1
 | figure | value | limit | corner | run |
 |---|---|---|---|---|
 | largest code error, 2.5 MHz at -1 dBFS | 1 LSB | at most 1 LSB | tt, ss_cold, ff_hot | `signoff run signoff/sar.toml`, bench convert |
-| residual offset after the tester search | RESID | at most 4.5 mV | tt, ss_cold, ff_hot | same run, bench offset |
-| untrimmed offset (quoted) | UNTRIM | none | tt, ss_cold, ff_hot | same run, bench offset |
+| residual offset after the tester search | 2.46 mV | at most 4.5 mV | tt, ss_cold, ff_hot | same run, bench offset |
+| untrimmed offset (quoted) | 15.7 mV | none | tt, ss_cold, ff_hot | same run, bench offset |
 | trim range | 58.9 mV | at least 50 mV | ss_cold (67.2 at tt, 75.5 at ff_hot) | same run, bench trim |
 | smallest fine step | 1.81 mV | at least 0.8 mV | ss_cold | same run, bench trim |
 | largest fine step | 2.57 mV | at most 3 mV | ff_hot | same run, bench trim |
@@ -50,7 +50,7 @@ Two commands set up a fresh machine and run the work:
 | `make convert` | installs the Python packages, runs one conversion record (2 + 16 conversions of a 2.5 MHz sine at -1 dBFS) of the whole converter at typical and prints the codes |
 | `make test` | installs the Python packages, runs the unit tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` |
 
-`make blocks` runs the block benches at every corner, and `signoff sim signoff/sar.toml BENCH --corner tt` runs one bench at one corner.
+`make blocks` runs the block benches at every corner, `make plots` remakes the two plots of the datasheet from fresh runs at tt, and `signoff sim signoff/sar.toml BENCH --corner tt` runs one bench at one corner. The datasheet is doc/datasheet.rst, and signoff/pending lists every figure and part not met or not built yet.
 
 ## Tools
 
@@ -60,6 +60,7 @@ Two commands set up a fresh machine and run the work:
 | ngspice 45 | every circuit simulation |
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models, MIM capacitors, res_high_po and the sky130_fd_sc_hd cells of the register |
 | Python 3 with numpy and pytest | bench post-processing, the tester's trim search and the unit tests |
+| matplotlib | the datasheet's plots (`make plots` only) |
 
 ## Layout of the repository
 
