@@ -18,6 +18,13 @@ VDD = 1.8
 VREF = 0.8
 
 
+def finish(figure, axes, title, out):
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def convert_plot(folder, out):
     sampled, vdiff, codes = conversions(read_wrdata(folder / "convert.dat"), VDD, skip=2, count=16)
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
@@ -25,10 +32,7 @@ def convert_plot(folder, out):
     axes.plot(sampled * 1e9, codes, "o", markersize=4, label="converter")
     axes.set_xlabel("sampling instant (ns)")
     axes.set_ylabel("code")
-    axes.set_title("convert at tt, schematic, 2.5 MHz at -1 dBFS", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, "convert at tt, schematic, 2.5 MHz at -1 dBFS", out)
 
 
 def ripple_plot(folder, out):
@@ -40,10 +44,7 @@ def ripple_plot(folder, out):
     axes.set_ylim(-80, 5)
     axes.set_xlabel("bin (625 kHz each)")
     axes.set_ylabel("dBFS")
-    axes.set_title("ripple at tt, schematic, 64 points, 30 mVpp at bin 5", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, "ripple at tt, schematic, 64 points, 30 mVpp at bin 5", out)
 
 
 def main():
