@@ -70,3 +70,5 @@ Each bench was timed once with ``/usr/bin/time`` around ``signoff sim signoff/sa
 A whole-converter conversion costs about 29 s of one core, above the 15 to 25 s budgeted. The tighter tolerance that the slices need (see the design notes) costs about twice the time at the default, and KLU wins back 45% of it.
 
 The offset row runs 8 mismatch samples at each of three corners, so the offset bench costs about 105 CPU-min in a whole signoff run, the largest share. The ripple bench is the longest single run and sets the least wall time of a signoff run. The block benches (``make blocks``) took 11 CPU-min for all eleven at three corners.
+
+On this machine's 8 cores, ``make test`` in .ci/run on a clean clone took 2,498 s. Its signoff run spent 2,162 s on the specification rows and 331 s on the planted fault. The ripple run starts after the 24 offset samples in signoff's queue, and for its last 25 minutes it runs alone, so the whole run is about 12 minutes above the 30 minutes aimed at.
