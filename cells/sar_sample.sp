@@ -20,7 +20,7 @@ xtrkgc trkg VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 $ 35 ff, about 150 ps of 
 * lifts the gates. Released earlier, they float and the gate charge pulls them below ground.
 xtrk3n trke trkd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the mim load sets the delay
 xtrk3p trke trkd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise at the end of tracking
-xtrkc trke VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 m=1 $ 65 ff delay load; a long-channel device here kicked trke above the rail
+xtrkc trke VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 m=1 $ 65 ff delay load, a long-channel device here kicked trke above the rail
 
 * The switch, its input device and the turn-on devices of each side share an isolated p-well
 * (deep n-well on VDD) whose bias is the bootstrap capacitor's bottom plate, so the gate never

@@ -108,6 +108,12 @@ Benches
 Measures inside the control section
    A ``.meas`` with ``param=`` fails in a deck run from ``.control`` ("insertnumber fails"), and ``.meas`` results are not vectors there. Measures are written inside ``.control`` with ``let`` and ``echo``.
 
+Parameter sweeps rejected
+   ``alterparam x = ${v}p`` is rejected by ngspice and ``strcut`` does not exist, which broke the first clock-generator sweeps. Loop values are written in plain exponent form and node names are built with ``$k``.
+
+Private runs without the simulator settings
+   Slice decks run by hand without signoff's ``.spiceinit`` (``ngbehavior=hsa``) gave meaningless pre-regeneration values. Every slice run now goes through ``signoff sim``, whose command benches load those settings.
+
 Vectors lost between transients
    A ``let`` vector disappears once a new transient plot becomes current, which broke the first code tables of the offset bench. Values that must survive several transients are kept in the ``const`` plot or in shell variables.
 

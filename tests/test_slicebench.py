@@ -1,8 +1,9 @@
 import pytest
 
 from benches.slicebench import BenchError, Corner, Lane, bit_of, code_bits, records, threshold
-from benches.offset import code_sweep, count_table
+from benches.offset import check_repeat, code_sweep, count_table
 from benches.trim import figures, fit, table_codes
+from gauge.search import search
 
 CORNER = Corner(header=None, netlist=None, folder=None, vdd=1.8, vref=0.8, vcm=0.9, rsrc=50, rpkg=0.5, lpkg=2e-9)
 LANES = [Lane("a", "A", 0.9), Lane("b", "B", 1.1)]
@@ -135,12 +136,7 @@ def test_code_sweep_visits_every_canonical_code():
     assert [line.split()[2] for line in echoes][:2] == ["t-35", "t-34"]
 
 
-
-
 def test_repeat_may_differ_only_at_the_null():
-    from benches.offset import check_repeat
-    from gauge.search import search
-
     table = count_table(CORNER, LANES[0], sweep_rows(-9))
     chosen = {"a": search(table)}
     assert chosen["a"].t == -9 and table[-9] == 0
