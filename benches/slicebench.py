@@ -108,7 +108,7 @@ def fixture(corner, lanes):
         for bit in range(TRIM_BITS - 1, -1, -1):
             lines += [f"vt{n}_{bit} t{n}_{bit}s 0 0", f"rt{n}_{bit} t{n}_{bit}s t{n}_{bit} {corner.rsrc}"]
         lines += [
-            f"xs{n} vtp{n} vtn{n} conv conv ready{n} swp{n} swn{n} bit{n} {trims} {taps} vdd 0 sar_slice",
+            f"xs{n} vtp{n} vtn{n} conv conv ready{n} swp{n} swn{n} bit{n} {trims} {taps} vdd vdd 0 sar_slice",
             "* cdac predriver input and its wire, flip-flop pin and its wire, next fire gate",
             f"cswp{n} swp{n} 0 30f",
             f"cswn{n} swn{n} 0 30f",

@@ -1,6 +1,6 @@
 * sar_slice
 .subckt sar_slice VTP VTN FIRE CONV READY SWP SWN BIT TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ LAD14 LAD13 LAD12 LAD11 LAD10 LAD9 LAD8 LAD7 LAD6 LAD5 LAD4 LAD3 LAD2 LAD1 LAD0 VDD VSS
++ LAD14 LAD13 LAD12 LAD11 LAD10 LAD9 LAD8 LAD7 LAD6 LAD5 LAD4 LAD3 LAD2 LAD1 LAD0 TW VDD VSS
 
 * slice clock, fire and conv
 XMka1 fireb FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small gate load on the previous ready
@@ -85,74 +85,74 @@ XMt0p trim0b TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XMt0n trim0b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static
 
 * coarse taps, lad(7+c) and lad(7-c)
-XMch10a LAD7 TRIM3 ch10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch10b LAD8 trim3b ch10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch11a LAD9 TRIM3 ch11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch11b LAD10 trim3b ch11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch12a LAD11 TRIM3 ch12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch12b LAD12 trim3b ch12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch13a LAD13 TRIM3 ch13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch13b LAD14 trim3b ch13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch20a ch10 TRIM4 ch20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch20b ch11 trim4b ch20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch21a ch12 TRIM4 ch21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch21b ch13 trim4b ch21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch3a ch20 TRIM5 chi VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMch3b ch21 trim5b chi VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl10a LAD7 TRIM3 cl10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl10b LAD6 trim3b cl10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl11a LAD5 TRIM3 cl11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl11b LAD4 trim3b cl11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl12a LAD3 TRIM3 cl12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl12b LAD2 trim3b cl12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl13a LAD1 TRIM3 cl13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl13b LAD0 trim3b cl13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl20a cl10 TRIM4 cl20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl20b cl11 trim4b cl20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl21a cl12 TRIM4 cl21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl21b cl13 trim4b cl21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl3a cl20 TRIM5 clo VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMcl3b cl21 trim5b clo VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch10a LAD7 TRIM3 ch10 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch10b LAD8 trim3b ch10 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch11a LAD9 TRIM3 ch11 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch11b LAD10 trim3b ch11 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch12a LAD11 TRIM3 ch12 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch12b LAD12 trim3b ch12 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch13a LAD13 TRIM3 ch13 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch13b LAD14 trim3b ch13 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch20a ch10 TRIM4 ch20 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch20b ch11 trim4b ch20 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch21a ch12 TRIM4 ch21 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch21b ch13 trim4b ch21 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch3a ch20 TRIM5 chi TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMch3b ch21 trim5b chi TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl10a LAD7 TRIM3 cl10 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl10b LAD6 trim3b cl10 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl11a LAD5 TRIM3 cl11 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl11b LAD4 trim3b cl11 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl12a LAD3 TRIM3 cl12 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl12b LAD2 trim3b cl12 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl13a LAD1 TRIM3 cl13 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl13b LAD0 trim3b cl13 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl20a cl10 TRIM4 cl20 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl20b cl11 trim4b cl20 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl21a cl12 TRIM4 cl21 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl21b cl13 trim4b cl21 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl3a cl20 TRIM5 clo TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMcl3b cl21 trim5b clo TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
 
 * fine taps, lad(7+f) and lad(7-f)
-XMfh10a LAD7 TRIM0 fh10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh10b LAD8 trim0b fh10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh11a LAD9 TRIM0 fh11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh11b LAD10 trim0b fh11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh12a LAD11 TRIM0 fh12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh12b LAD12 trim0b fh12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh13a LAD13 TRIM0 fh13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh13b LAD14 trim0b fh13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh20a fh10 TRIM1 fh20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh20b fh11 trim1b fh20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh21a fh12 TRIM1 fh21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh21b fh13 trim1b fh21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh3a fh20 TRIM2 fhi VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfh3b fh21 trim2b fhi VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl10a LAD7 TRIM0 fl10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl10b LAD6 trim0b fl10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl11a LAD5 TRIM0 fl11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl11b LAD4 trim0b fl11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl12a LAD3 TRIM0 fl12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl12b LAD2 trim0b fl12 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl13a LAD1 TRIM0 fl13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl13b LAD0 trim0b fl13 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl20a fl10 TRIM1 fl20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl20b fl11 trim1b fl20 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl21a fl12 TRIM1 fl21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl21b fl13 trim1b fl21 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl3a fl20 TRIM2 flo VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
-XMfl3b fl21 trim2b flo VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh10a LAD7 TRIM0 fh10 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh10b LAD8 trim0b fh10 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh11a LAD9 TRIM0 fh11 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh11b LAD10 trim0b fh11 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh12a LAD11 TRIM0 fh12 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh12b LAD12 trim0b fh12 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh13a LAD13 TRIM0 fh13 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh13b LAD14 trim0b fh13 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh20a fh10 TRIM1 fh20 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh20b fh11 trim1b fh20 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh21a fh12 TRIM1 fh21 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh21b fh13 trim1b fh21 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh3a fh20 TRIM2 fhi TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfh3b fh21 trim2b fhi TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl10a LAD7 TRIM0 fl10 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl10b LAD6 trim0b fl10 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl11a LAD5 TRIM0 fl11 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl11b LAD4 trim0b fl11 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl12a LAD3 TRIM0 fl12 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl12b LAD2 trim0b fl12 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl13a LAD1 TRIM0 fl13 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl13b LAD0 trim0b fl13 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl20a fl10 TRIM1 fl20 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl20b fl11 trim1b fl20 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl21a fl12 TRIM1 fl21 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl21b fl13 trim1b fl21 TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl3a fl20 TRIM2 flo TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
+XMfl3b fl21 trim2b flo TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tap switch, dc only
 
 * sign swap, sign 0 puts the high tap on the vtn side
-XMscn chi TRIM6 gcn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
-XMscp clo TRIM6 gcp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
-XMscx chi trim6b gcp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
-XMscy clo trim6b gcn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
-XMsfn fhi TRIM6 gfn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
-XMsfp flo TRIM6 gfp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
-XMsfx fhi trim6b gfp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
-XMsfy flo trim6b gfn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMscn chi TRIM6 gcn TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMscp clo TRIM6 gcp TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMscx chi trim6b gcp TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMscy clo trim6b gcn TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMsfn fhi TRIM6 gfn TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMsfp flo TRIM6 gfp TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMsfx fhi trim6b gfp TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
+XMsfy flo trim6b gfn TW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swap
 
 * trim hold capacitors
 XCgcp gcp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 ; kickback from the tail swing
