@@ -237,4 +237,28 @@ xdrp5lu VREF gn5 bp5l bp5l sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.8
 xdrp5lk bp5l gn5b VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper, holds the level at vref
 xdrp5ld bp5l gn5b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pull-down, moves on the decision
 
+* isolated p-well junctions
+* Each follower's well is its width plus 3 um long and 4 um wide, on deep n-well at vdd. The
+* capacitances are the kit's pw2dn diode model at 0.9 V reverse bias. That diode stops the
+* transient of sample_track and cdac_settle, so it is not instanced.
+cpwbp1a bp1a VDD 76f
+cpwbp1b bp1b VDD 76f
+cpwbn1a bn1a VDD 76f
+cpwbn1b bn1b VDD 76f
+cpwbp2h bp2h VDD 48f
+cpwbn2l bn2l VDD 48f
+cpwbn2h bn2h VDD 48f
+cpwbp2l bp2l VDD 48f
+cpwbp3h bp3h VDD 28f
+cpwbn3l bn3l VDD 28f
+cpwbn3h bn3h VDD 28f
+cpwbp3l bp3l VDD 28f
+cpwbp4h bp4h VDD 18f
+cpwbn4l bn4l VDD 18f
+cpwbn4h bn4h VDD 18f
+cpwbp4l bp4l VDD 18f
+cpwbp5h bp5h VDD 12f
+cpwbn5l bn5l VDD 12f
+cpwbn5h bn5h VDD 12f
+cpwbp5l bp5l VDD 12f
 .ends

@@ -25,8 +25,6 @@ xtrkc trke VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 m=1 $ 65 ff delay load, a 
 * The switch, its input device and the turn-on devices of each side share an isolated p-well
 * (deep n-well on VDD) whose bias is the bootstrap capacitor's bottom plate, so the gate never
 * stands more than the stored voltage above the channel or the body.
-* Not modelled: the p-well to deep n-well junction (about 17 fF a side, on the input side during
-* tracking) is left out because the kit's diode model stalls the transient.
 
 * p side switch
 xswp VTP gp VINP cbp sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 45 ohm at vgs 0.87 vdd, vtp on the shared middle diffusion
@@ -65,5 +63,11 @@ xgfn gxn trkg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xkdn gxn trkd gxn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the p side
 xktn gxn TRK gxn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the p side
 xcbootn ctn cbn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1 $ as the p side
+
+* isolated p-well junctions
+* Estimated capacitances of an 11 x 4 um well at 0.9 V reverse bias, from the kit's pw2dn diode
+* model. That diode stops the transient (no end in 10 minutes at tt), so it is not instanced.
+cpwp cbp VDD 21f
+cpwn cbn VDD 21f
 
 .ends

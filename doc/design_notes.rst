@@ -55,7 +55,7 @@ Standard bootstrap over-stressed the switch oxide
    With the switch body at VSS, its gate-to-body voltage reaches Vin + VDD, up to 3.1 V. The switch's p-well is now biased from the bootstrap capacitor's bottom plate, so gate-to-body equals the stored voltage.
 
 P-well to deep n-well diode stalled the transient
-   The kit's p-well to deep n-well diode stopped the transient with "timestep too small" at ss_cold and ff_hot, probably through its tiny series resistance. It is left out of the sampler, and the cell says so.
+   The kit's p-well to deep n-well diode stopped the transient with "timestep too small" at ss_cold and ff_hot, probably through its tiny series resistance, so the first sampler left the junction out. Put back as the kit's diode on the sampler's two wells and the CDAC followers' twenty, it stopped cdac_settle at its first step and left sample_track unfinished after 10 minutes at tt. Each well now carries the capacitance that the same diode model gives at 0.9 V of reverse bias (21 fF a side in the sampler, 12 to 76 fF in the CDAC). sample_track at tt then gave -75.9 dBc of tracking distortion and cdac_settle 0.26 ns for bit 1.
 
 Start-up kick crowbarred the bootstrap capacitor
    A kick transistor gated straight from TRK pulled the capacitor's top down through the gate-discharge cascode and dragged the bottom plate to -0.4 V. Gating the kick from a delayed TRK, holding the bottom plate with a PMOS at high inputs and widening the recharge PMOS from 2 to 8 um cut the worst gate stress at tt from 2.10 V to 1.98 V.

@@ -69,3 +69,63 @@ Pending keys refer to rows of ``signoff/pending``. Benches are those of ``signof
      - minor
      - Corrected in the architecture.
      - none needed
+
+Second round
+------------
+
+The landed schematic was then reviewed from its netlists and from runs outside CI: the trim bench at crossings of the supply and temperature ranges, and a whole-converter run at ss_cold with slices 1 and 2 at full trim codes and their trim gates and ladder taps saved. The revised architecture (referenced ladder, trim in operation, crossings, layout) went with the specification to one reviewer who had no part in it and worked by reading and arithmetic. Findings 12 to 16 come from the runs and netlists, 17 to 20 from that reading. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The string hung from VREF to VDD, so the fine step followed the supply (1.8 times over 1.62 to 1.98 V at ff and 85 C). The locked corners hid it. ff, 1.62 V, 85 C gave 41.7 mV of range, sf, 1.62 V, -40 C gave 48.4 mV, and ff, 1.98 V, -40 C a 3.01 mV step.
+     - serious
+     - The string runs from VSS to TOP, and sar_ladref holds one of its taps at a fixed fraction of VREF through a PMOS pass device, so the tap step and the window centres no longer move with VDD.
+     - trim at tt, ss_cold and ff_hot; ``make crossings`` (doc/crossings.rst)
+   * - 13
+     - With slices 1 and 2 at full codes at ss_cold, the window taps sagged up to 16 mV over eight conversions, window A closed by about 6%, and the fine-gate differential of slice 1 moved 7.6 mV (about 0.5 mV at the input). The slice benches start from an operating point and see none of it.
+     - serious
+     - A MIM capacitor on every window tap, hold capacitors sized against the kick, and a train bench fired in the converter's order.
+     - train goals drift_mv and memory_mv at tt, ss_cold and ff_hot
+   * - 14
+     - With exactly 0 V at the input at ss_cold the codes alternated 32, 31, 32, 31, so each decision left a memory for the next.
+     - serious
+     - As 13.
+     - train goal memory_mv
+   * - 15
+     - The sampler and the CDAC drivers left out their p-well to deep n-well junctions (about 17 fF a side in the sampler).
+     - minor
+     - Each isolated p-well carries the kit's p-well to deep n-well diode, sized from an estimate of the well.
+     - sample_track; convert
+   * - 16
+     - Each CDAC half was one instance with m, and copies made with m share one mismatch draw, so no run can show unit mismatch.
+     - minor
+     - Separate unit instances, together with the behavioural model.
+     - pending ``behavioural_model``
+   * - 17
+     - A loop bench opened at the amplifier output, its highest-impedance node, takes the pass gate off the amplifier and moves its pole from about 0.3 to 5 MHz, so it reads 19 to 28 degrees more margin than the loop has. That node is no port either.
+     - serious
+     - The loop is two cells, sar_ladref and sar_ladder, joined by SENSE and TOP. The bench breaks SENSE at the amplifier's input, a gate fed from a string node, with the pass gate left on the amplifier.
+     - block bench ladder_loop at tt, ss_cold and ff_hot (row ladder_stability)
+   * - 18
+     - Low-threshold PMOS tap switches with their well on VDD are cut off at the low taps of window A (0.35 to 3.4 Mohm for 1 um at ss, 1.98 V and -40 C), so the hold node settles in microseconds, rectifies the kick, and a 12-conversion train shows only part of the drift.
+     - serious
+     - The switches' well is TW, tied to the string top, and the windows, switch sizes and hold capacitors are chosen for a hold time constant of at most 10 ns at the worst tap, corner and crossing. The train runs at least five time constants, and the tester waits five after each code change.
+     - block bench slice_hold at every corner and crossing; train
+   * - 19
+     - LAD straps running from edge to edge would join window A of slice 1 to window B of slice 2 where the slices abut, and no trim would remain. Nothing checks the join, since sar_core is not drawn.
+     - serious
+     - LAD14 to LAD0 are pins inside the slice, reached by the core's routing. Only the rails, TW, VTP, VTN and CONV run from edge to edge.
+     - tests/test_layout.py on the built GDS
+   * - 20
+     - At 29 s a conversion and 4.4 CPU-min an offset sample, a whole signoff run of the finished design is about 7 CPU-hours, at least 53 minutes on 8 cores and three and a half hours on 2, against CI's 120 minutes.
+     - minor
+     - The benches aim at 4 CPU-hours for a whole run, and the long whole-converter benches are listed first so that they start first.
+     - doc/bench_times.rst

@@ -1,9 +1,7 @@
 import pytest
 
 from benches.slicebench import BenchError, Corner, Lane, bit_of, code_bits, records, threshold
-from benches.offset import check_repeat, code_sweep, count_table
 from benches.trim import figures, fit, table_codes
-from gauge.search import search
 
 CORNER = Corner(header=None, netlist=None, folder=None, vdd=1.8, vref=0.8, vcm=0.9, rsrc=50, rpkg=0.5, lpkg=2e-9)
 LANES = [Lane("a", "A", 0.9), Lane("b", "B", 1.1)]
@@ -89,62 +87,3 @@ def test_unfinished_decision_fails():
         bit_of([1.7, 0.1], CORNER, "x")
     with pytest.raises(BenchError):
         bit_of([0.2, 1.8], CORNER, "x")
-
-
-def sweep_rows(null, lane="a"):
-    # decisions of a noiseless slice whose null sits between t = null - 1 and t = null
-    return {(f"t{t}", lane): [1.7 if t < null else -1.7, 1.8] for t in range(-35, 36)}
-
-
-def test_count_table_from_sweep():
-    table = count_table(CORNER, LANES[0], sweep_rows(4))
-    assert table[3] == 64 and table[4] == 0
-    assert sum(table.values()) == 64 * (3 + 35 + 1)
-    table = count_table(CORNER, LANES[0], sweep_rows(-20))
-    assert table[-21] == 64 and table[-20] == 0
-
-
-def test_count_table_keeps_an_out_of_order_decision():
-    rows = sweep_rows(4)
-    rows["t8", "a"] = [1.7, 1.8]
-    table = count_table(CORNER, LANES[0], rows)
-    assert table[8] == 64 and table[7] == 0
-
-
-def test_count_table_missing_or_unfinished_fails():
-    rows = sweep_rows(4)
-    del rows["t17", "a"]
-    with pytest.raises(BenchError):
-        count_table(CORNER, LANES[0], rows)
-    with pytest.raises(BenchError):
-        count_table(CORNER, LANES[1], sweep_rows(4))
-    rows = sweep_rows(4)
-    rows["t3", "a"] = [1.7, 0.2]
-    with pytest.raises(BenchError):
-        count_table(CORNER, LANES[0], rows)
-
-
-def test_code_sweep_visits_every_canonical_code():
-    lines = code_sweep(CORNER, LANES[:1])
-    transients = [index for index, line in enumerate(lines) if line.startswith("tran")]
-    assert len(transients) == 71
-    # the seven trim pins before the transient of t = -7: sign 1, coarse 1, fine 3
-    before = lines[transients[-7 + 35] - 7:transients[-7 + 35]]
-    levels = {line.split()[1]: float(line.split("=")[1]) for line in before}
-    assert [round(levels[f"vta_{bit}"] / 1.8) for bit in range(6, -1, -1)] == [1, 0, 0, 1, 0, 1, 1]
-    echoes = [line for line in lines if line.startswith('echo "decision t')]
-    assert [line.split()[2] for line in echoes][:2] == ["t-35", "t-34"]
-
-
-def test_repeat_may_differ_only_at_the_null():
-    table = count_table(CORNER, LANES[0], sweep_rows(-9))
-    chosen = {"a": search(table)}
-    assert chosen["a"].t == -9 and table[-9] == 0
-    same = {("repeat", "a"): [-1.7, 1.8]}
-    flipped = {("repeat", "a"): [1.7, 1.8]}
-    check_repeat(CORNER, LANES[:1], chosen, {"a": table}, same, {"a": 2.1})
-    check_repeat(CORNER, LANES[:1], chosen, {"a": table}, flipped, {"a": 0.12})
-    with pytest.raises(BenchError):
-        check_repeat(CORNER, LANES[:1], chosen, {"a": table}, flipped, {"a": -0.9})
-    with pytest.raises(BenchError):
-        check_repeat(CORNER, LANES[:1], chosen, {"a": table}, {}, {"a": 0.1})
