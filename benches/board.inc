@@ -2,8 +2,10 @@
 * needs .param period fin amp phase ripple_on
 
 * slices need the tighter tolerance, because at the default one regenerated against 70 mV
-* of input at ff_hot. KLU takes 45% off the run time.
-.option reltol=1e-4 klu
+* of input at ff_hot. KLU takes 45% off the run time, and trtol=30 another 45%. With trtol=30
+* the codes of convert at tt equal those of a 10 ps reference step, and the decision margin
+* at ss_cold moved by 28 ps.
+.option reltol=1e-4 klu trtol=30
 
 * supplies through the package
 vddb vddb 0 dc {vdd} sin({vdd} {ripple_on*ripple_vpp/2} {ripple_hz})
