@@ -36,6 +36,9 @@ Decisions wrong at a coarse time step
 Offset bench too slow
    The first offset bench took 8.4 CPU-min a sample with 12-step bisections. Ten- and nine-step bisections, one ngspice session for the whole sweep of 71 codes and KLU bring it to 4.4 CPU-min a sample, with the same figures as without KLU.
 
+Offset bench still the largest share of a signoff run
+   At 4.4 CPU-min a sample, the 24 offset samples took about 105 CPU-min of each signoff run. The count table is now built from each slice's threshold at code 0 and its thresholds at both ends of the trim line (from the pre-regeneration differential at two inputs), and only a window of four codes around the predicted null is decided. The window moves when its decisions do not bracket the null. Two samples at tt took 205 CPU-s together (1.7 CPU-min a sample), with residuals of 2.46 and 1.99 mV.
+
 READY late near the null at ss_cold
    Six of eight ss_cold samples failed because READY had not risen 2.2 ns after firing, since a decision close to the null regenerates slowly. Decisions whose READY is checked now run for 3.5 ns.
 
@@ -119,6 +122,9 @@ Vectors lost between transients
 
 Slices regenerated the wrong way in the whole converter
    At ff_hot the first convert run gave errors of 8 LSB. A slice fired with 73 mV on its inputs and regenerated against it, because a 50 ps maximum step at the default reltol integrates the strong-arm too coarsely. The whole-converter decks now set reltol = 1e-4, which gives the right decision at the same step (a 10 ps step did too, at three times the cost), and KLU, which takes 45% off the run time. A conversion now costs about 30 s of one core, 20% above the 15 to 25 s budgeted.
+
+Whole-converter runs over the CPU budget
+   A conversion cost 29 CPU-s against the 20 aimed at, and the maximum step was not the lever (50, 100 and 200 ps gave 609, 543 and 517 CPU-s for the same record). ngspice's truncation-error tolerance was. For the 18 conversions of convert at tt, trtol = 14 gave 434 CPU-s and trtol = 30 gave 284 CPU-s (16 CPU-s a conversion), against 514 CPU-s at the default. With trtol = 30 the codes equal those of a 10 ps reference step at tt, convert at ff_hot still gave 1 LSB, and the decision margin at ss_cold moved from 6.325 to 6.297 ns. Looser abstol and vntol saved only 4%.
 
 VREF droop over budget
    With 81 pF of MIM on VREF, one bit-1 charge packet (0.4 pC) drooped VREF by 3.5 to 3.8 mV against the 3 mV budget. 112 pF with a 56 pF damping leg through 6 ohm gives 2.6 to 2.8 mV at every corner (decap_ring).
