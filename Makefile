@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := $(shell sed -n '/^\# block benches/,$$ s/^name = "\(.*\)"/\1/p' $(CONFIG))
 SIGNOFF := signoff
 
-.PHONY: all setup tools convert test pytest signoff blocks plots clean
+.PHONY: all setup tools convert test pytest signoff blocks crossings plots clean
 
 all: test
 
@@ -25,10 +25,19 @@ convert: setup tools
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt | tee build/convert.tt.log
 	@grep -h '^codes' build/signoff/sar.sim.convert/spec/convert/tt/*.log
 
-pytest: setup
+# drawn slice, build/gds/sar_slice.gds
+.PHONY: layout picture
+layout:
+	$(PYTHON) layout/sar_slice.py
+
+# doc/sar_slice.png from the built GDS
+picture: layout
+	$(PYTHON) layout/picture.py
+
+pytest: setup layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup tools
+signoff: setup tools layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -43,8 +52,21 @@ blocks: setup tools
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner | tee build/blocks/$$bench.$$corner.log; \
 	done; done
 
+# each block's shortest bench, trim, train and convert once at every crossing, outside CI
+CROSSINGS := ss_hot,ss_hv_cold,ff_cold,ff_lv,sf_lv_cold,fs_lv_cold,sf_hv_hot,fs_hv_hot,ss_cold_rclow,ff_hot_rchigh
+CROSSING_BENCHES := sample_ron cdac_settle short_ron clkgen_order decap_ring slice_decision slice_hold ladder_loop trim train convert
+JOBS ?= 8
+
+crossings: setup tools
+	mkdir -p build
+	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) doc/crossings.py build/crossings.log build/crossings/spec/table.md "$$(date +%Y-%m-%d)" \
+	  "$$(echo $(CROSSING_BENCHES) | tr ' ' ,)" "$(CROSSINGS)" > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
+
 # doc/convert_tt.png and doc/ripple_tt.png, from fresh runs at tt
-plots: setup tools
+plots: setup tools picture
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-plots.txt
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/plots/convert
 	$(SIGNOFF) sim $(CONFIG) ripple --corner tt --out build/plots/ripple

@@ -18,6 +18,9 @@ OPTIONS = "reltol=1e-4 klu"
 CONV_DELAY_NS = 0.3
 EDGE_NS = 0.3
 
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+LADDER_CELLS = ("sar_ladder", "sar_ladref")
+
 
 class BenchError(RuntimeError):
     pass
@@ -70,6 +73,18 @@ def code_bits(sign, coarse, fine):
     return [(word >> bit) & 1 for bit in range(TRIM_BITS - 1, -1, -1)]
 
 
+def ladder_lines(corner):
+    """The ladder and its reference loop, fed from nets vdd, vref and 0, with the window taps on
+    lada14..lada0 and ladb14..ladb0, the string top on top (where each slice's TW goes) and the
+    held tap on sense. Supplies and decoupling are the caller's."""
+    return [
+        "* calibration ladder and its reference loop, every slice's tap-switch well TW on top",
+        "xlad " + " ".join(f"lada{k}" for k in range(TAPS - 1, -1, -1)) + " "
+        + " ".join(f"ladb{k}" for k in range(TAPS - 1, -1, -1)) + " top sense 0 sar_ladder",
+        "xref vref sense top vdd 0 sar_ladref",
+    ]
+
+
 def fixture(corner, lanes):
     """Board supplies, the shared ladder and one loaded slice for each lane."""
     lines = [
@@ -88,9 +103,7 @@ def fixture(corner, lanes):
         f"vconv convs 0 pulse(0 {corner.vdd} {CONV_DELAY_NS}n {EDGE_NS}n {EDGE_NS}n 20n 40n)",
         f"rconv convs conv {corner.rsrc}",
         "",
-        "xlad " + " ".join(f"lada{k}" for k in range(TAPS - 1, -1, -1)) + " "
-        + " ".join(f"ladb{k}" for k in range(TAPS - 1, -1, -1)) + " vdd vref sar_ladder",
-    ]
+    ] + ladder_lines(corner)
     for lane in lanes:
         n = lane.name
         taps = " ".join(f"lad{lane.window.lower()}{k}" for k in range(TAPS - 1, -1, -1))
@@ -108,7 +121,7 @@ def fixture(corner, lanes):
         for bit in range(TRIM_BITS - 1, -1, -1):
             lines += [f"vt{n}_{bit} t{n}_{bit}s 0 0", f"rt{n}_{bit} t{n}_{bit}s t{n}_{bit} {corner.rsrc}"]
         lines += [
-            f"xs{n} vtp{n} vtn{n} conv conv ready{n} swp{n} swn{n} bit{n} {trims} {taps} vdd vdd 0 sar_slice",
+            f"xs{n} vtp{n} vtn{n} conv conv ready{n} swp{n} swn{n} bit{n} {trims} {taps} top vdd 0 sar_slice",
             "* cdac predriver input and its wire, flip-flop pin and its wire, next fire gate",
             f"cswp{n} swp{n} 0 30f",
             f"cswn{n} swn{n} 0 30f",
@@ -199,11 +212,20 @@ def saves(lanes, internal=False):
     return "save " + " ".join(nodes)
 
 
+def neighbour_includes(netlist):
+    """Schematics of the ladder cells that the netlist lacks. The drawn slice's own
+    configuration lists the slice alone, and the ladder is its fixture there."""
+    text = Path(netlist).read_text().lower()
+    return "".join(f".include {CELLS / (cell + '.sp')}\n" for cell in LADDER_CELLS
+                   if f".subckt {cell}" not in text)
+
+
 def deck(corner, title, lanes, control, options=""):
     return (
         f"* {title}\n"
         f".include {corner.header}\n"
         f".include {corner.netlist}\n"
+        + neighbour_includes(corner.netlist)
         + (f".option {options}\n" if options else "")
         + "\n" + fixture(corner, lanes)
         + "\n.control\noption noinit\n" + "\n".join(control) + "\n.endc\n.end\n"

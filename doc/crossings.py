@@ -42,7 +42,7 @@ def list_table(rows, indent="   "):
     return lines
 
 
-def document(command, date, corners, log_text, table_text, missing):
+def document(command, date, corners, log_text, table_text, missing, benches=()):
     figures = printed_figures(log_text)
     if not figures:
         raise ValueError("the log holds no figures")
@@ -58,6 +58,8 @@ def document(command, date, corners, log_text, table_text, missing):
         f"This file is written by ``doc/crossings.py`` from the run ``{command}`` of {date}.",
         "",
         "Corners: " + ", ".join(corners) + ".",
+        "",
+        "Benches: " + ", ".join(benches) + "." if benches else "Benches: every bench that printed below.",
         "",
         "Rows",
         "----",
@@ -88,8 +90,8 @@ def main(argv):
     benches, corners = benches.split(","), corners.split(",")
     figures = printed_figures(log_text)
     missing = [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in figures]
-    command = f"make crossings ({len(benches)} benches at {len(corners)} crossings)"
-    sys.stdout.write(document(command, date, corners, log_text, table_text, missing))
+    command = f"make crossings CROSSING_BENCHES=\"{' '.join(benches)}\""
+    sys.stdout.write(document(command, date, corners, log_text, table_text, missing, benches))
 
 
 if __name__ == "__main__":

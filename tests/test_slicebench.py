@@ -1,6 +1,6 @@
 import pytest
 
-from benches.slicebench import BenchError, Corner, Lane, bit_of, code_bits, records, threshold
+from benches.slicebench import BenchError, Corner, Lane, bit_of, code_bits, neighbour_includes, records, threshold
 from benches.trim import figures, fit, table_codes
 
 CORNER = Corner(header=None, netlist=None, folder=None, vdd=1.8, vref=0.8, vcm=0.9, rsrc=50, rpkg=0.5, lpkg=2e-9)
@@ -87,3 +87,17 @@ def test_unfinished_decision_fails():
         bit_of([1.7, 0.1], CORNER, "x")
     with pytest.raises(BenchError):
         bit_of([0.2, 1.8], CORNER, "x")
+
+
+def test_ladder_schematics_only_where_the_netlist_lacks_them(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_slice a b\n.ends\n.SUBCKT sar_ladder x\n.ends\n")
+    lines = neighbour_includes(netlist).splitlines()
+    assert len(lines) == 1 and lines[0].endswith("cells/sar_ladref.sp")
+    netlist.write_text(".subckt sar_ladder x\n.ends\n.subckt sar_ladref y\n.ends\n")
+    assert neighbour_includes(netlist) == ""
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        neighbour_includes(tmp_path / "none.spice")

@@ -32,12 +32,14 @@ xcnb vtnb 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32
 * trim code 0
 vlo lo 0 0
 
+* the ladder and its reference loop, each slice's tap-switch well on the string top
 xlad lada14 lada13 lada12 lada11 lada10 lada9 lada8 lada7 lada6 lada5 lada4 lada3 lada2 lada1 lada0
-+ ladb14 ladb13 ladb12 ladb11 ladb10 ladb9 ladb8 ladb7 ladb6 ladb5 ladb4 ladb3 ladb2 ladb1 ladb0 vdd vref sar_ladder
++ ladb14 ladb13 ladb12 ladb11 ladb10 ladb9 ladb8 ladb7 ladb6 ladb5 ladb4 ladb3 ladb2 ladb1 ladb0 top sense 0 sar_ladder
+xref vref sense top vdd 0 sar_ladref
 xsa vtpa vtna conv conv readya swpa swna bita lo lo lo lo lo lo lo
-+ lada14 lada13 lada12 lada11 lada10 lada9 lada8 lada7 lada6 lada5 lada4 lada3 lada2 lada1 lada0 vdd vdd 0 sar_slice
++ lada14 lada13 lada12 lada11 lada10 lada9 lada8 lada7 lada6 lada5 lada4 lada3 lada2 lada1 lada0 top vdd 0 sar_slice
 xsb vtpb vtnb conv conv readyb swpb swnb bitb lo lo lo lo lo lo lo
-+ ladb14 ladb13 ladb12 ladb11 ladb10 ladb9 ladb8 ladb7 ladb6 ladb5 ladb4 ladb3 ladb2 ladb1 ladb0 vdd vdd 0 sar_slice
++ ladb14 ladb13 ladb12 ladb11 ladb10 ladb9 ladb8 ladb7 ladb6 ladb5 ladb4 ladb3 ladb2 ladb1 ladb0 top vdd 0 sar_slice
 
 * cdac predriver inputs and wires, flip-flop pins and wires, next fire gates
 cswpa swpa 0 30f
