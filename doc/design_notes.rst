@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while the blocks were built, its cause and its fix. Figures are from schematic runs of the block benches named in each note.
+Each note records a design failure met while the blocks were built, its cause and its fix. Figures are from runs of the benches named in each note, on the schematic unless the note names the extracted slice.
 
 CDAC
 ----
@@ -50,6 +50,21 @@ Balanced operating point
 
 Untrimmed offset led by the latch
    The latch NMOS (1.5 um) set most of the untrimmed offset. At 3 um the worst slice of one seed fell from 18.8 to 11.9 mV, for under 10 ps of decision time at ss_cold. Widening the latch PMOS made no difference.
+
+Fine step followed the supply
+   The string hung from VREF to VDD, so its step followed VDD - VREF, and the crossings of the supply and temperature ranges missed the trim rows (41.7 mV of range at ff, 1.62 V, 85 C, a 3.01 mV step at ff, 1.98 V, -40 C). The string now runs from VSS to TOP, and sar_ladref holds its tap 64 of 108 at VREF, so the step is 12.5 mV at every corner.
+
+Fine step too large at ss_cold with the referenced string
+   The calibration pairs had been drawn at 0.3 um to cancel the growth of the old VDD-scaled step. With the step fixed, that length left the fine step 1.5 times larger at ss_cold than at ff_hot, and ss_cold gave 3.67 mV (trim). Probes over all 13 corners showed that 0.15 um reverses the trend and 0.2 um is flattest. The pairs now keep their W/L at 0.2 um, and the trim bench gives 1.74 to 2.63 mV over the locked corners and the crossings.
+
+Phase margin fell as the tap capacitors grew
+   Window A's tap capacitors put a pole between TOP and SENSE, and with 3.2 pF on each tap the loop's margin fell to 55.8 degrees at ff_hot (ladder_loop). Halving the amplifier's tail current moves the crossover down to 22 to 59 kHz, and the margin is 67.6 degrees or more over the 13 corners.
+
+Tap switches too slow at the low taps
+   With 0.42 um switches the hold time constant at the 0.9 V tap was 19 ns at ss_cold, four switches of about 53 kohm in series on 85 fF. Every tap and sign-swap switch is now 3 um wide, which gives 2.7 ns there and 2.9 ns at the worst crossing (slice_hold).
+
+Trim drift from the tap ripple
+   Each trim gate takes its pair's channel charge from its tap when the tail falls and returns it at reset, and the higher taps give more. The taps were still recovering at the next FIRE edge, which left 0.68 mV of drift at the input with the first pairs and 0.35 mV with the smaller ones (train). A copy of each pair device with source and drain on a node that rises as the tail falls now holds the same charge in reset that the pair holds in the decision, so the gate charge no longer changes between the phases.
 
 Sampler and short
 -----------------
@@ -108,6 +123,15 @@ MOS decap wired backwards
 Benches
 -------
 
+Loop measure read as a parameter
+   A ``.meas ... when vdb(a)=vdb(b)`` in the first ladder_loop deck was read as a parameter expression and stopped the run. The measures are taken inside ``.control`` on vectors.
+
+False decision memory from the time grid
+   The pre-regeneration differential grows tenfold in 40 ps, so two runs on different 10 ps grids differed by up to 2 mV and the first train read 0.65 mV of memory that was not there. The operating-point decisions of the train run at a 1 ps step, with breakpoints 2 ps apart through the last conversion, and the memory reads 0.02 to 0.07 mV.
+
+Chained decisions corrupted the gain
+   Near its threshold slice 1 regenerates slowly and delays the slices after it, which changed the measured gain of slice 6 from -3.2 to -1.2 V/V. The train takes thresholds and gains from the six slices fired at once from CONV.
+
 Measures inside the control section
    A ``.meas`` with ``param=`` fails in a deck run from ``.control`` ("insertnumber fails"), and ``.meas`` results are not vectors there. Measures are written inside ``.control`` with ``let`` and ``echo``.
 
@@ -131,3 +155,19 @@ VREF droop over budget
 
 Converter gain 1% low
    The ripple record at tt read a gain of 0.991 (a least-squares fit of code against the sampled input), so inputs just past a code edge near full scale converted one code low and the quantization pattern raised the bin-5 spur to -44.0 dBFS. The sampler loses 0.5% of the input and Cp came out near 1.8 Cu where 2 Cu was planned. An 18 fF MIM on each top plate brings the node to about 64.3 Cu. The fitted gain is now 1.004 at every corner (convert), and the ripple spur fell to -49.3 dBFS (ripple).
+
+Layout of the slice
+-------------------
+
+MIM spacing
+   The via3 landings of the hold-node wires sat 0.8 um from the capacitors' bottom plate and broke capm.2b and capm.11. They moved 1.5 um below it.
+
+End dummies kept by LVS
+   Input-pair end dummies with the gate on VSS and source and drain on the tail were extracted as one more low-threshold device. With all three terminals on the tail, netgen drops them.
+
+First metal spacing
+   Via landings of one net on neighbouring columns sat 0.10 um apart. They are bridged.
+
+Systematic offset from unequal wiring
+   The first extracted slice decided at -18 to -27 mV at tt against 0.003 mV on the schematic. VTP to tail was 6.3 fF against 2.4 fF on VTN, xp to CONV 1.8 fF against 0.1 fF, and gcp carried 26.8 fF against 19.2 fF on gcn, and about 1 fF of imbalance on xp and xn moved the threshold by 5 to 10 mV. Mirrored track and trunk positions, equal lengths within each pair, mirrored right-half devices, the tail on the centre line and clock-type wires kept four slots from the drain, output and hold nodes bring it to -1.4 to -3.2 mV.
+
