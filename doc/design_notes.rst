@@ -66,6 +66,9 @@ Tap switches too slow at the low taps
 Trim drift from the tap ripple
    Each trim gate takes its pair's channel charge from its tap when the tail falls and returns it at reset, and the higher taps give more. The taps were still recovering at the next FIRE edge, which left 0.68 mV of drift at the input with the first pairs and 0.35 mV with the smaller ones (train). A copy of each pair device with source and drain on a node that rises as the tail falls now holds the same charge in reset that the pair holds in the decision, so the gate charge no longer changes between the phases.
 
+Trim drift from supply ringing in the train
+   With the charge dummies in, the train still gave 0.33 mV of drift at tt and 0.32 mV at ff_hot, because every window B gate sat about 1 mV high. The bench decoupled VDD with 5 pF, and the VDD ringing after each decision, rectified by the pass device of sar_ladref near weak inversion, lifted TOP faster than the 25 to 60 kHz loop could pull it back. Fed like the converter, through the package with sar_decap on VDD and VREF, the train gives 0.007 mV of drift at tt and 0.010 mV at ff_hot.
+
 Sampler and short
 -----------------
 
