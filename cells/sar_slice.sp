@@ -15,8 +15,8 @@ XMt tail ck VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0.87 as=1.16 pd=
 XMtr tail ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; resets the tail node between decisions
 
 * input pair
-XMip xp VTP tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=9.36 ps=10.4 ; sixteen fingers, input capacitance budget
-XMin xn VTN tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=16 ad=0.9744 as=1.0962 pd=9.36 ps=10.4 ; matched to XMip
+XMip xp VTP tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=8 ad=0.9744 as=1.218 pd=5.68 ps=7.1 ; eight 0.84 um fingers, input capacitance budget
+XMin xn VTN tail VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=8 ad=0.9744 as=1.218 pd=5.68 ps=7.1 ; matched to XMip
 
 * calibration pairs
 * a quarter and a sixteenth of the input pair's w/l, at l=0.2, where the fine step varies least

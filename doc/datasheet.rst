@@ -46,7 +46,20 @@ Bit 1 moves only one side of the CDAC and lifts the common mode from 0.9 to 1.1 
 Trim
 ----
 
-The correction of a slice is t = s (4 coarse + fine) fine steps, where s is +1 for sign 0. A positive t raises the threshold that VTP - VTN must pass for a 1. The coarse and fine pairs have a quarter and a sixteenth of the input pair's W/L, at twice its length, which keeps their corner shifts below the input pair's. The ladder is one res_high_po string of 72 units from VREF to VDD, drawing 9.5 uA at tt.
+The correction of a slice is t = s (4 coarse + fine) fine steps, where s is +1 for sign 0. A positive t raises the threshold that VTP - VTN must pass for a 1. The coarse and fine pairs have a quarter and a sixteenth of the input pair's W/L at a length of 0.2 um, where the fine step varies least over process and temperature.
+
+The trim voltages come from one res_high_po string of 108 equal units from VSS to TOP (sar_ladder). The reference loop (sar_ladref) compares tap 64 (SENSE) with VREF and drives TOP through a PMOS pass device from VDD, so every tap is a fixed fraction of VREF at every supply and resistor corner. The tap step is 12.5 mV, window A (slice 1) runs from 0.913 to 1.088 V, window B (slices 2 to 6) from 1.113 to 1.288 V, and TOP sits at 1.350 V. Each window tap carries a 3.2 pF MIM capacitor. The loop's amplifier is a low-threshold NMOS pair biased from a resistor into a diode, so it has no start-up state other than the working one, and its compensation is a 10 pF Miller capacitor from the pass gate to TOP.
+
+Each slice reaches its taps through 64 low-threshold PMOS switches (3 um by 0.35 um) in an n-well on TW, which is tied to TOP, and each trim gate holds its voltage on a 5 by 5 um MIM capacitor. A copy of each calibration device, with source and drain on a node that rises as the tail falls, keeps the trim gate's charge the same in reset and in the decision, so that the decisions do not ripple the taps. After a change of the trim codes the tester must wait five hold time constants, 15 ns, before it counts decisions.
+
+Layout
+------
+
+The slice is drawn by ``layout/sar_slice.py`` (``make layout``, which writes build/gds/sar_slice.gds) and is 50.5 by 114 um. From the VSS rail up it holds the tail, the input pair (16 fingers a side, interdigitated about one centroid, a dummy at each end) with the calibration pairs mirrored about its centre, the latch and reset devices, the ready, bit and trim inverters, and the 64 tap switches in their own well on TW, with the four hold capacitors above them. VDD, VSS and TW run from edge to edge on first metal, and VTP, VTN and CONV on second metal, so that six slices abut. The ladder taps LAD14 to LAD0 are second-metal pins inside the cell, because straps from edge to edge would join window A of slice 1 to window B of slice 2. ``tests/test_layout.py`` reads the built GDS and fails if a LAD shape reaches the cell boundary.
+
+.. figure:: sar_slice.png
+
+   The drawn slice, rendered from build/gds/sar_slice.gds by ``layout/picture.py`` (``make picture``).
 
 Performance
 -----------

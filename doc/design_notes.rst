@@ -174,3 +174,9 @@ First metal spacing
 Systematic offset from unequal wiring
    The first extracted slice decided at -18 to -27 mV at tt against 0.003 mV on the schematic. VTP to tail was 6.3 fF against 2.4 fF on VTN, xp to CONV 1.8 fF against 0.1 fF, and gcp carried 26.8 fF against 19.2 fF on gcn, and about 1 fF of imbalance on xp and xn moved the threshold by 5 to 10 mV. Mirrored track and trunk positions, equal lengths within each pair, mirrored right-half devices, the tail on the centre line and clock-type wires kept four slots from the drain, output and hold nodes bring it to -1.4 to -3.2 mV.
 
+
+Narrow input fingers weaker than the schematic
+   With every wiring capacitance removed, the extracted slice still gave fine steps near 3.1 mV in window A at ss_cold, rising to 4.2 mV at coarse 7, against 2.5 mV on the schematic. Magic extracts the sixteen drawn fingers of the input pair as sixteen devices of 0.42 um, which the kit's models make much weaker than one device of 6.72 um with nf = 16 (0.90 against 2.85 uA at ss_cold, 0.7 V gate and 0.3 V drain). The trim pairs then had about 20% more weight and a bent transfer, and the trim bench's estimate missed its decisions by 2.5 mV. The pair is now eight fingers of 0.84 um a side, in the layout and in the schematic. The calibration pairs keep the same gap between their nf form and their drawn fingers, so the trim figures of a schematic run are a little optimistic and the extracted ones are the signed-off figures.
+
+Trim bits beside the output nodes
+   The op and on trunks ran next to the TRIM1, trim1b and trim2b trunks, about 0.8 to 1 fF each, which left about 0.3 mV a code bit and uneven fine steps. Output and drain trunks now keep four slots clear of every wire but the tail. Moving them left on and xn 0.3 to 0.5 fF heavier than op and xp, and the code-0 threshold went to -9 to -13 mV, so short second-metal balance tabs were added on op and xp. The extracted trim bench then gives fine steps of 1.84 to 2.20 mV at tt, 1.94 to 2.62 mV at ss_cold and 1.78 to 2.00 mV at ff_hot.

@@ -8,8 +8,8 @@ TAP_SWITCH_W = 3.0
 TAP_SWITCH_L = 0.35
 HOLD_W = 5.0
 HOLD_L = 5.0
-INPUT_FINGER_W = 0.42
-INPUT_FINGERS = 16
+INPUT_FINGER_W = 0.84
+INPUT_FINGERS = 8
 COARSE_W, COARSE_L, COARSE_FINGERS = 2.24, 0.2, 4
 FINE_W, FINE_L = 0.56, 0.2
 
@@ -39,6 +39,7 @@ HOLD_NODES = {"gcp", "gcn", "gfp", "gfn"}
 SENSITIVE = HOLD_NODES | {"xp", "xn", "op", "on"}
 SWINGING = set("FIRE fireb ck ckd kmid tail CONV SWP SWN done rn1 dly1 dly2 READY BIT bitb dumb".split())
 QUIET_SLOTS = 4
+BALANCE_TABS = [("op", 3, 2.9), ("xp", 2, 2.15)]
 STRIP_RAILS = {"n": "VSS", "nl": "VSS", "p": "VDD", "pl": "TW"}
 
 layout = db.Layout()
@@ -242,9 +243,9 @@ def free(k, net, quiet=True):
 
 
 def clash(net, other):
-    """Swinging nets keep away from both kinds of sensitive node, and the regeneration nodes from the hold nodes."""
-    # the drain and output nodes also keep away from rails and trim bits: a trim-bit wire beside one
-    # output and not the other moved the threshold with the code, by up to 0.3 mV a bit
+    """Swinging nets keep away from both kinds of sensitive node, and the regeneration nodes from every wire but their own and the tail."""
+    # trim-bit trunks beside op and on made the threshold depend on the code, by up to 0.3 mV a bit,
+    # because a bit at vdd follows the supply ripple and a bit at vss does not
     regeneration = SENSITIVE - HOLD_NODES
     if (net in regeneration) != (other in regeneration) and "tail" not in (net, other):
         return True
@@ -448,6 +449,14 @@ for index, (kind, _) in enumerate(ROWS):
     via1(trunk_x[net], strip_y[index])
     via2(trunk_x[net], strip_y[index])
     track_y.setdefault(net, []).append(strip_y[index])
+
+# balance tabs
+# the ready gate and the clock drivers sit right of the axis and load on and xn alone, so op and xp
+# get a met2 tab over a rail strip that brings their extracted totals close to those of on and xn
+for net, index, length in BALANCE_TABS:
+    via2(trunk_x[net], strip_y[index])
+    box("met2", trunk_x[net] - length, strip_y[index] - 0.14, trunk_x[net], strip_y[index] + 0.14)
+    track_y[net].append(strip_y[index])
 
 # hold capacitors over a vss plate
 plate_y0 = y + 2.0
