@@ -5,6 +5,7 @@ from pathlib import Path
 
 FIGURES = re.compile(r"^(?P<bench>[\w.]+) (?P<corner>[\w.]+): (?P<figures>.+)$")
 PAIR = re.compile(r"([\w.]+)=(\S+?)(?:,|$)")
+CELL_EDGE = re.compile(r"(?<!\\)\|")
 
 
 def printed_figures(log_text):
@@ -28,7 +29,7 @@ def row_table(markdown):
         line = line.strip()
         if not line.startswith("|") or set(line) <= set("|-"):
             continue
-        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+        rows.append([cell.strip() for cell in CELL_EDGE.split(line[1:-1])])
     if not rows:
         raise ValueError("the row table is empty")
     return rows

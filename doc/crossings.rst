@@ -25,9 +25,7 @@ The status column is signoff's own judgement of each row against the locked limi
      - Least
      - Greatest
      - Status
-   * - largest \
-     - code - ideal code\
-     - over a 40 MS/s record, whole converter on transistors
+   * - largest \|code - ideal code\| over a 40 MS/s record, whole converter on transistors
      - at most 1
      - 1
      - LSB
@@ -35,9 +33,7 @@ The status column is signoff's own judgement of each row against the locked limi
      - 0
      - 1
      - met on the schematic
-   * - largest \
-     - code - ideal code\
-     - over a 40 MS/s record at every corner, whole converter on transistors
+   * - largest \|code - ideal code\| over a 40 MS/s record at every corner, whole converter on transistors
      - at most 1
      - 1
      - LSB
@@ -329,6 +325,36 @@ Printed figures
 ``slice_decision`` at ss_hv_cold
    fire1 = 1.1505e-09, fire2 = 1.115e-08, pa = 1.5652e-09, na = 1.1563e-08, pb = 1.537e-09, nb = 1.1534e-08, ra1 = 1.9354e-09, ra2 = 1.1921e-08, rb1 = 1.9073e-09, rb2 = 1.1891e-08, swap_a = 1, swap_b = 1, decision_a_ns = 0.41476, decision_b_ns = 0.38655, ready_a_ns = 0.37018, ready_b_ns = 0.37027
 
+``slice_hold`` at ff_cold
+   tau_a0_ns = 1.173, tau_a7_ns = 0.92, tau_a14_ns = 0.762, tau_b0_ns = 0.729, tau_b7_ns = 0.631, tau_b14_ns = 0.583, hold_tau_ns = 1.173
+
+``slice_hold`` at ff_hot_rchigh
+   tau_a0_ns = 1.537, tau_a7_ns = 1.313, tau_a14_ns = 1.138, tau_b0_ns = 1.1, tau_b7_ns = 0.978, tau_b14_ns = 0.895, hold_tau_ns = 1.537
+
+``slice_hold`` at ff_lv
+   tau_a0_ns = 1.25, tau_a7_ns = 1.058, tau_a14_ns = 0.925, tau_b0_ns = 0.895, tau_b7_ns = 0.793, tau_b14_ns = 0.736, hold_tau_ns = 1.25
+
+``slice_hold`` at fs_hv_hot
+   tau_a0_ns = 1.388, tau_a7_ns = 1.19, tau_a14_ns = 1.04, tau_b0_ns = 1.009, tau_b7_ns = 0.897, tau_b14_ns = 0.835, hold_tau_ns = 1.388
+
+``slice_hold`` at fs_lv_cold
+   tau_a0_ns = 1.247, tau_a7_ns = 1.004, tau_a14_ns = 0.847, tau_b0_ns = 0.813, tau_b7_ns = 0.696, tau_b14_ns = 0.624, hold_tau_ns = 1.247
+
+``slice_hold`` at sf_hv_hot
+   tau_a0_ns = 2.098, tau_a7_ns = 1.681, tau_a14_ns = 1.401, tau_b0_ns = 1.34, tau_b7_ns = 1.155, tau_b14_ns = 1.051, hold_tau_ns = 2.098
+
+``slice_hold`` at sf_lv_cold
+   tau_a0_ns = 2.903, tau_a7_ns = 1.851, tau_a14_ns = 1.351, tau_b0_ns = 1.26, tau_b7_ns = 1.013, tau_b14_ns = 0.865, hold_tau_ns = 2.903
+
+``slice_hold`` at ss_cold_rclow
+   tau_a0_ns = 2.147, tau_a7_ns = 1.483, tau_a14_ns = 1.154, tau_b0_ns = 1.062, tau_b7_ns = 0.864, tau_b14_ns = 0.749, hold_tau_ns = 2.147
+
+``slice_hold`` at ss_hot
+   tau_a0_ns = 2.199, tau_a7_ns = 1.772, tau_a14_ns = 1.495, tau_b0_ns = 1.435, tau_b7_ns = 1.239, tau_b14_ns = 1.118, hold_tau_ns = 2.199
+
+``slice_hold`` at ss_hv_cold
+   tau_a0_ns = 2.68, tau_a7_ns = 1.842, tau_a14_ns = 1.402, tau_b0_ns = 1.315, tau_b7_ns = 1.077, tau_b14_ns = 0.93, hold_tau_ns = 2.68
+
 ``trim`` at ff_cold
    estimate_scale_a = 0.9393, estimate_scale_b = 0.9719, estimate_error_mv = 0.015, step_a_mv = 2.2153, step_b_mv = 1.9937, range_mv = 69.765, fine_step_min_mv = 1.9979, fine_step_max_mv = 2.344, overlap_mv = 6.1329
 
@@ -358,17 +384,3 @@ Printed figures
 
 ``trim`` at ss_hv_cold
    estimate_scale_a = 0.9933, estimate_scale_b = 0.9556, estimate_error_mv = 0.002, step_a_mv = 2.4096, step_b_mv = 2.062, range_mv = 72.16, fine_step_min_mv = 1.9614, fine_step_max_mv = 2.4016, overlap_mv = 5.5585
-
-Runs that printed nothing
--------------------------
-
-* ``slice_hold`` at ss_hot
-* ``slice_hold`` at ss_hv_cold
-* ``slice_hold`` at ff_cold
-* ``slice_hold`` at ff_lv
-* ``slice_hold`` at sf_lv_cold
-* ``slice_hold`` at fs_lv_cold
-* ``slice_hold`` at sf_hv_hot
-* ``slice_hold`` at fs_hv_hot
-* ``slice_hold`` at ss_cold_rclow
-* ``slice_hold`` at ff_hot_rchigh

@@ -51,3 +51,8 @@ def test_log_without_figures_fails():
 def test_garbled_figures_line_fails():
     with pytest.raises(ValueError):
         crossings.printed_figures("trim ss_hot: =, =\n")
+
+
+def test_escaped_bar_stays_inside_its_cell():
+    rows = crossings.row_table("| Row | Limit |\n|---|---|\n| largest \\|code\\| | at most 1 |\n")
+    assert rows[1] == ["largest \\|code\\|", "at most 1"]
