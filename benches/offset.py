@@ -16,7 +16,7 @@ REPEAT_TOLERANCE_MV = 0.3
 GUESS_MV = 2.0
 SPREAD_MV = 4.0
 WINDOW = 4
-WALKS = 4
+WALKS = 6
 
 # a decision near the null regenerates slowly, and at ss_cold READY came after 2.2 ns,
 # so the decisions whose READY is checked run longer than the bisection steps
@@ -49,6 +49,12 @@ def window_at(crossing):
     """WINDOW codes around a crossing, kept on the trim line."""
     low = min(max(crossing - WINDOW // 2, T_MIN), T_MAX + 1 - WINDOW)
     return list(range(low, low + WINDOW))
+
+
+def next_window(codes, move):
+    """The window one step down or up the line, sharing its end code with the last one, so a
+    null between two windows is bracketed by the next."""
+    return window_at(codes[0] + WINDOW // 2 + move * (WINDOW - 1))
 
 
 def count_table(corner, lane, rows, codes):
@@ -146,7 +152,7 @@ def count_tables(corner, lanes, untrimmed, ends):
             return tables
         for name, move in moves.items():
             tables.pop(name, None)
-            windows[name] = window_at(windows[name][0] + WINDOW // 2 + move * WINDOW)
+            windows[name] = next_window(windows[name], move)
     raise BenchError(f"slices {', '.join(sorted(moves))}: no crossing found in {WALKS} windows")
 
 

@@ -1,6 +1,7 @@
 import pytest
 
-from benches.offset import (WINDOW, check_repeat, count_table, predicted_crossing, predicted_thresholds, window_at)
+from benches.offset import (WINDOW, check_repeat, count_table, next_window, predicted_crossing, predicted_thresholds,
+                            window_at)
 from benches.slicebench import BenchError, Corner, Lane
 from gauge.search import search
 
@@ -91,3 +92,21 @@ def test_repeat_may_differ_only_at_the_null():
         check_repeat(CORNER, LANES[:1], chosen, {"a": table}, flipped, {"a": -0.9})
     with pytest.raises(BenchError):
         check_repeat(CORNER, LANES[:1], chosen, {"a": table}, {}, {"a": 0.1})
+
+
+def test_null_between_two_windows_is_bracketed_by_the_next():
+    # ones up to t = 16 and none from t = 17, at the edge of the window below
+    below = window_at(15)
+    assert below[-1] == 16
+    assert count_table(CORNER, LANES[0], window_rows(17, below), below) == +1
+    up = next_window(below, +1)
+    assert up[0] == 16
+    table = count_table(CORNER, LANES[0], window_rows(17, up), up)
+    assert table[16] == 64 and table[17] == 0
+    above = window_at(19)
+    assert above[0] == 17
+    assert count_table(CORNER, LANES[0], window_rows(17, above), above) == -1
+    down = next_window(above, -1)
+    assert down[-1] == 17
+    table = count_table(CORNER, LANES[0], window_rows(17, down), down)
+    assert table[16] == 64 and table[17] == 0

@@ -1,6 +1,6 @@
 # gauge-unrolled-sar
 
-gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a multi-channel receiver SoC, where it digitizes a frequency-multiplexed baseband beside the digital demodulator. Six strong-arm comparator slices each make one decision a conversion and drive their own CDAC bit, and each slice's ready signal fires the next, so no SAR register sits in the loop. Every slice has coarse and fine calibration pairs fed from one shared resistor ladder. In the production test mode the CDAC top plates are shorted so that a tester can null the offset of every comparator at the common mode it sees in operation.
+gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a multi-channel receiver SoC, where it digitizes a frequency-multiplexed baseband beside the digital demodulator. Six strong-arm comparator slices each make one decision a conversion and drive their own CDAC bit, and each slice's ready signal fires the next, so no SAR register sits in the loop. Every slice has coarse and fine calibration pairs fed from one shared resistor ladder, which a reference loop holds at fixed fractions of VREF. In the production test mode the CDAC top plates are shorted so that a tester can null the offset of every comparator at the common mode it sees in operation.
 
 ```
             rsrc                                                    VREF -- package -- 0.8 V reference
@@ -11,8 +11,9 @@ gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a mul
  CLK --/\/\-- sar_clkgen -- TRK, CONV, CKREG|                              |
                                             v                              |
             CONV -> slice 1 -READY-> slice 2 -> ... -> slice 6 ------------+
-                     |  ^               ^
-                     |  +- TRIM1[6:0]   +- window A (slice 1) or B (slices 2 to 6) of sar_ladder
+                     |  ^               ^   (tap-switch wells TW on TOP)
+                     |  +- TRIM1[6:0]   +- window A (slice 1) or B (slices 2 to 6)
+                     |                     of sar_ladder (VSS to TOP) <- TOP, SENSE -> sar_ladref (VREF)
                      +- BIT1..BIT6 -> sar_outreg (CKREG) -> DOUT[5:0]
 ```
 
@@ -48,9 +49,9 @@ Two commands set up a fresh machine and run the work:
 | command | what it does |
 |---|---|
 | `make convert` | installs the Python packages, runs one conversion record (2 + 16 conversions of a 2.5 MHz sine at -1 dBFS) of the whole converter at typical and prints the codes |
-| `make test` | installs the Python packages, runs the unit tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` |
+| `make test` | installs the Python packages, draws the slice, runs the unit tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` (signoff/sar.toml for the converter, signoff/sar_slice.toml for the drawn slice) |
 
-`make blocks` runs the block benches at every corner, `make plots` remakes the two plots of the datasheet from fresh runs at tt, and `signoff sim signoff/sar.toml BENCH --corner tt` runs one bench at one corner. The datasheet is doc/datasheet.rst, and signoff/pending lists every figure and part not met or not built yet.
+`make layout` draws the comparator slice into build/gds/sar_slice.gds (`make test` does it first), `make picture` renders it to doc/sar_slice.png, `make blocks` runs the block benches at every corner, `make crossings` runs the shortest bench of each block and the trim, train and convert benches at ten crossings of the supply, temperature and passive ranges into doc/crossings.rst, `make plots` remakes the plots of the datasheet from fresh runs at tt, and `signoff sim signoff/sar.toml BENCH --corner tt` runs one bench at one corner. The datasheet is doc/datasheet.rst, and signoff/pending lists every figure and part not met or not built yet.
 
 ## Tools
 
@@ -61,14 +62,17 @@ Two commands set up a fresh machine and run the work:
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models, MIM capacitors, res_high_po and the sky130_fd_sc_hd cells of the register |
 | Python 3 with numpy and pytest | bench post-processing, the tester's trim search and the unit tests |
 | matplotlib | the datasheet's plots (`make plots` only) |
+| KLayout (Python module klayout.db) | draws the slice and renders its picture |
+| Magic and netgen | DRC, extraction and LVS of the drawn slice, run by signoff |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and sar_core, which wires them |
+| layout/ | the klayout.db script that draws sar_slice, and the script that renders it |
 | benches/ | ngspice decks of the whole converter, the slice command benches and their post-processing, and block benches under benches/blocks |
 | gauge/ | measurement code (waveforms, spectrum, SNDR, power, decision margin) and the tester's trim search |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, with the inputs they read in tests/cases |
-| doc/ | datasheet, design review, design notes and bench run times |
+| doc/ | datasheet, design review, design notes, crossings and bench run times |
