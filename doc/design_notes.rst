@@ -182,4 +182,4 @@ Trim bits beside the output nodes
    The op and on trunks ran next to the TRIM1, trim1b and trim2b trunks, about 0.8 to 1 fF each, which left about 0.3 mV a code bit and uneven fine steps. Output and drain trunks now keep four slots clear of every wire but the tail. Moving them left on and xn 0.3 to 0.5 fF heavier than op and xp, and the code-0 threshold went to -9 to -13 mV, so short second-metal balance tabs were added on op and xp. The extracted trim bench then gives fine steps of 1.84 to 2.20 mV at tt, 1.94 to 2.62 mV at ss_cold and 1.78 to 2.00 mV at ff_hot.
 
 Ready delay too slow on the drawn slice (open)
-   With the extracted slice in all six positions of the converter, slices 5 and 6 never decided at tt (convert gave codes in steps of four and 3 LSB of error), and slices 4 to 6 never decided at ss_cold. The drawn wiring puts about 15 fF on each of done, dly1 and dly2, and the long-channel delay stages took 1.9 ns from decision to READY at tt, so the chain ran out of the 12.5 ns conversion. Minimum-length stages on the same wiring still left the converter without decisions at ss_cold (timing). The converter's configuration stays on the schematic slice until the ready path is redrawn, and the row stands in signoff/pending.
+   With the extracted slice in all six positions of the converter, slices 5 and 6 never decided at tt (convert gave codes in steps of four and 3 LSB of error), and slice 6 never decided at ss_cold. The drawn wiring puts about 15 fF on each of done, dly1 and dly2, and the long-channel delay stages took 1.9 ns from decision to READY at tt, so the chain ran out of the 12.5 ns conversion. Minimum-length stages on the same wiring still left slice 6 without a decision at ss_cold (timing). The converter's configuration stays on the schematic slice until the ready path is redrawn, and the row stands in signoff/pending.
