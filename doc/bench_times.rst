@@ -42,4 +42,4 @@ Before the truncation tolerance was loosened, convert took 514 s at tt (29 s a c
 Whole run
 ---------
 
-@WHOLE@
+``.ci/run`` on a clean clone with an empty HOME (commit 2906ceb) took 2,055 s of wall time on this machine's 8 cores. ``make test`` used 104 min of user and 1.1 min of system CPU, as the shell's ``times`` reports for its children, which is within the 4 CPU-hours aimed at. During its first 11 minutes, two runs outside CI (the train bench at ss_cold and signoff/sar_slice.toml) shared the cores. signoff/sar.toml spent 1,504 s on its rows and 271 s on the planted fault, and signoff/sar_slice.toml about 10 minutes, most of it the trim bench on the extracted slice at three corners. signoff run does not run the train and slice_hold benches (see signoff/pending), so their cost is not in these figures.

@@ -64,7 +64,7 @@ The slice is drawn by ``layout/sar_slice.py`` (``make layout``, which writes bui
 Performance
 -----------
 
-Whole converter and slices, schematic, from ``signoff run signoff/sar.toml``. Offset and trim figures are the worst of six slices.
+Figures by view. Schematic rows in the first group come from ``signoff run signoff/sar.toml``, the extracted trim range from ``signoff run signoff/sar_slice.toml``, both in CI. Offset and trim figures are the worst of six slices. signoff run does not measure the goals (train and hold time constant), so their figures come from ``signoff sim`` runs of those benches.
 
 .. list-table::
    :header-rows: 1
@@ -72,68 +72,117 @@ Whole converter and slices, schematic, from ``signoff run signoff/sar.toml``. Of
    * - Figure
      - Value
      - Limit
+     - View
      - Corner
      - Bench
    * - Largest code error, 2.5 MHz at -1 dBFS
      - 1 LSB
      - at most 1 LSB
+     - schematic
      - tt, ss_cold, ff_hot
      - convert
    * - Residual offset after the tester search
-     - 2.46 mV (ff_hot)
+     - 2.54 mV (ss_cold)
      - at most 4.5 mV
+     - schematic
      - tt, ss_cold, ff_hot, 8 samples each
      - offset
-   * - Untrimmed offset
-     - 15.7 mV
+   * - Untrimmed offset, worst and rms of 144 slice draws
+     - 31.2 mV, 10.4 mV
      - quoted
+     - schematic
      - tt, ss_cold, ff_hot, 8 samples each
      - offset
    * - Trim range
-     - 58.9 mV (67.2 at tt, 75.5 at ff_hot)
+     - 63.6 mV (65.4 at tt, 68.7 at ss_cold)
      - at least 50 mV
-     - ss_cold
+     - schematic
+     - ff_hot
      - trim
    * - Fine step
-     - 1.81 to 2.57 mV
+     - 1.82 to 2.40 mV
      - 0.8 to 3 mV
-     - ss_cold, ff_hot
+     - schematic
+     - ff_hot, ss_cold
      - trim
    * - Coarse/fine overlap
-     - 6.2 mV
+     - 5.31 mV
      - at least 0
+     - schematic
      - ss_cold
      - trim
+   * - Trim range of the drawn slice
+     - 62.3 mV
+     - at least 50 mV
+     - extracted
+     - ff_hot (64.3 at tt, 67.8 at ss_cold)
+     - trim in signoff/sar_slice.toml
+   * - Fine step of the drawn slice
+     - 1.78 to 2.62 mV
+     - 0.8 to 3 mV
+     - extracted
+     - ff_hot, ss_cold
+     - ``signoff sim signoff/sar_slice.toml trim``
+   * - Phase margin of the reference loop
+     - 68.9 deg (71.2 at tt, 74.4 at ss_cold)
+     - at least 60 deg
+     - schematic
+     - ff_hot
+     - ladder_loop
    * - Last decision to next sampling edge, 40 MS/s
-     - 6.33 ns
+     - 6.16 ns
      - at least 2 ns
+     - schematic
      - ss_cold
      - timing
    * - Last decision to next sampling edge, 50 MS/s
-     - 5.86 ns
+     - 5.76 ns
      - at least 2 ns (stretch)
+     - schematic
      - tt
      - timing50
    * - Spur from 30 mVpp, 3.125 MHz supply ripple
      - -49.3 dBFS
      - at most -44 dBFS
+     - schematic
      - tt
      - ripple
    * - SNDR, 4.375 MHz at -1 dBFS, 64 points, ripple on
      - 37.8 dB
-     - 
+     -  
+     - schematic
      - tt
      - ripple
    * - Power from VDD and VREF, ladder included, 40 MS/s
-     - 318 uW (282 uW VDD, 36 uW VREF)
+     - 355 uW
      - at most 600 uW
+     - schematic
      - tt
      - power
-   * - Full-scale gain, fitted to the convert record
-     - 1.004
-     - 
-     - tt, ss_cold, ff_hot
-     - convert
+   * - Trim drift in a 40 MS/s train, worst slice
+     - 0.010 mV
+     - at most 0.3 mV (goal)
+     - schematic
+     - ff_hot (0.007 at tt, 0.003 at ss_cold)
+     - ``signoff sim signoff/sar.toml train``
+   * - Decision memory in the same train
+     - 0.002 mV
+     - at most 0.3 mV (goal)
+     - schematic
+     - ff_hot (0.0005 at tt, 0.001 at ss_cold)
+     - ``signoff sim signoff/sar.toml train``
+   * - Hold time constant of the trim gates
+     - 2.68 ns (1.66 at tt, 1.24 at ff_hot)
+     - at most 10 ns (goal)
+     - schematic
+     - ss_cold
+     - ``signoff sim signoff/sar.toml slice_hold``
+   * - Ladder and loop current
+     - 18.2 uA
+     - at most 30 uA
+     - schematic
+     - tt (16.2 at ss_cold, 20.8 at ff_hot)
+     - slice_ladder
 
 .. figure:: convert_tt.png
 
@@ -151,7 +200,7 @@ Crossings
 Block figures
 -------------
 
-Block benches (``make blocks``, schematic). The CDAC and slice benches load their blocks with kit-device estimates of the neighbouring blocks.
+Block benches (``make blocks``, schematic). The CDAC and slice benches load their blocks with kit-device estimates of the neighbouring blocks. The ladder, loop and hold rows are from runs of the present design. The other slice rows were measured before the tap switches were widened, the charge dummies added and the input pair redrawn as eight fingers, and the sampler and CDAC rows before their isolated p-well capacitances were added (sample_track then gave -75.9 dBc of tracking distortion and cdac_settle 0.26 ns for bit 1 at tt).
 
 .. list-table::
    :header-rows: 1
@@ -240,20 +289,34 @@ Block benches (``make blocks``, schematic). The CDAC and slice benches load thei
      - 4.3, 9.0 fF
      - 6 fF
      - slice_input
-   * - sar_ladder
-     - string current
-     - 9.5 uA
-     - 7.2 uA
-     - 12.4 uA
+   * - sar_ladder, sar_ladref
+     - string and loop current
+     - 18.2 uA
+     - 16.2 uA
+     - 20.8 uA
      - 30 uA
      - slice_ladder
    * - sar_ladder
      - window A and B centres
-     - 0.953, 1.175 V
-     - 0.925, 1.108 V
-     - 0.980, 1.243 V
+     - 1.000, 1.200 V
+     - 1.000, 1.200 V
+     - 1.000, 1.200 V
      - 
      - slice_ladder
+   * - sar_ladref
+     - phase margin of the loop
+     - 71.2 deg
+     - 74.4 deg
+     - 68.9 deg
+     - at least 60 deg
+     - ladder_loop
+   * - sar_slice
+     - hold time constant, lowest tap of window A
+     - 1.66 ns
+     - 2.68 ns
+     - 1.24 ns
+     - 10 ns
+     - slice_hold
    * - sar_clkgen
      - CLK fall to CONV rise
      - 629 ps

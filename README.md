@@ -19,28 +19,33 @@ gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a mul
 
 ## Results
 
-Every figure below is from the schematic (transistor-level ngspice with the SKY130 models), made by the run named beside it. Offset and trim are the worst over six slices, and over 8 fixed-seed mismatch samples for the offset rows.
+The view says where a figure comes from: the schematic (transistor-level ngspice with the SKY130 models, junction areas and estimated wire loads) or the extracted slice (the drawn comparator slice with its extracted wiring capacitance, fed by the schematic ladder). The whole-converter benches still simulate the schematic slice, because the drawn slice's ready path is too slow in the converter (see signoff/pending). Offset and trim are the worst over six slices, and the offset rows are also the worst over 8 fixed-seed mismatch samples a corner. Every figure comes from the CI run of `signoff run` on the configuration named.
 
-| figure | value | limit | corner | run |
-|---|---|---|---|---|
-| largest code error, 2.5 MHz at -1 dBFS | 1 LSB | at most 1 LSB | tt, ss_cold, ff_hot | `signoff run signoff/sar.toml`, bench convert |
-| residual offset after the tester search | 2.46 mV | at most 4.5 mV | tt, ss_cold, ff_hot | same run, bench offset |
-| untrimmed offset (quoted) | 15.7 mV | none | tt, ss_cold, ff_hot | same run, bench offset |
-| trim range | 58.9 mV | at least 50 mV | ss_cold (67.2 at tt, 75.5 at ff_hot) | same run, bench trim |
-| smallest fine step | 1.81 mV | at least 0.8 mV | ss_cold | same run, bench trim |
-| largest fine step | 2.57 mV | at most 3 mV | ff_hot | same run, bench trim |
-| coarse/fine overlap | 6.2 mV | at least 0 | ss_cold | same run, bench trim |
-| last decision to next sampling edge, 40 MS/s | 6.33 ns | at least 2 ns | ss_cold | same run, bench timing |
-| last decision to next sampling edge, 50 MS/s (stretch) | 5.86 ns | at least 2 ns | tt | same run, bench timing50 |
-| spur from 30 mVpp supply ripple | -49.3 dBFS | at most -44 dBFS | tt | same run, bench ripple |
-| SNDR of the ripple record, 4.375 MHz, 64 points | 37.8 dB | | tt | same run, bench ripple |
-| power from VDD and VREF at 40 MS/s | 318 uW | at most 600 uW | tt | same run, bench power |
-| SNDR near Nyquist after trim, model | not built | at least 34 dB | all | pending |
-| model against transistors | not built | within 1.5 dB | tt | pending |
-| test-mode counts, sequencer, flow | not built | | tt | pending |
+| figure | value | limit | view | corner | run and bench |
+|---|---|---|---|---|---|
+| largest code error, 2.5 MHz at -1 dBFS | 1 LSB | at most 1 LSB | schematic | tt, ss_cold, ff_hot | signoff/sar.toml, convert |
+| residual offset after the tester search | 2.54 mV | at most 4.5 mV | schematic | ss_cold (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
+| untrimmed offset (quoted) | 31.2 mV, rms 10.4 mV | none | schematic | ss_cold (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
+| trim range | 63.6 mV | at least 50 mV | schematic | ff_hot (65.4 at tt, 68.7 at ss_cold) | signoff/sar.toml, trim |
+| fine step | 1.82 to 2.40 mV | 0.8 to 3 mV | schematic | ff_hot, ss_cold | signoff/sar.toml, trim |
+| coarse/fine overlap | 5.31 mV | at least 0 | schematic | ss_cold | signoff/sar.toml, trim |
+| trim range of the drawn slice | 62.3 mV | at least 50 mV | extracted | ff_hot (64.3 at tt, 67.8 at ss_cold) | signoff/sar_slice.toml, trim |
+| DRC errors and LVS of the drawn slice | 0, match | 0, match | layout | | signoff/sar_slice.toml |
+| phase margin of the ladder's reference loop | 68.9 deg | at least 60 deg | schematic | ff_hot (71.2 at tt, 74.4 at ss_cold) | signoff/sar.toml, ladder_loop |
+| last decision to next sampling edge, 40 MS/s | 6.16 ns | at least 2 ns | schematic | ss_cold | signoff/sar.toml, timing |
+| last decision to next sampling edge, 50 MS/s (stretch) | 5.76 ns | at least 2 ns | schematic | tt | signoff/sar.toml, timing50 |
+| spur from 30 mVpp supply ripple | -49.3 dBFS | at most -44 dBFS | schematic | tt | signoff/sar.toml, ripple |
+| SNDR of the ripple record, 4.375 MHz, 64 points | 37.8 dB | | schematic | tt | signoff/sar.toml, ripple |
+| power from VDD and VREF at 40 MS/s | 355 uW | at most 600 uW | schematic | tt | signoff/sar.toml, power |
+| trim drift and decision memory in a 40 MS/s train (goals) | 0.010 mV, 0.002 mV | at most 0.3 mV each | schematic | ff_hot, tt, ss_cold | `signoff sim signoff/sar.toml train`, outside signoff run |
+| hold time constant of the trim gates (goal) | 2.90 ns | at most 10 ns | schematic | sf_lv_cold, over 13 corners | `signoff sim ... slice_hold`, outside signoff run |
+| SNDR near Nyquist after trim, model | not built | at least 34 dB | model | all | pending |
+| model against transistors | not built | within 1.5 dB | model | tt | pending |
+| test-mode counts, sequencer, flow | not built | | | tt | pending |
 
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 2906ceb, this machine's 8 cores) took 2,055 s of wall time, and `make test` used 104 min of user and 1.1 min of system CPU. signoff/sar.toml ended SIGNOFF OPEN (spec 11 of 19 items passed, the 8 others and the 3 goals on signoff/pending, planted fault caught) and signoff/sar_slice.toml SIGNOFF PASS. During its first 11 minutes, two runs outside CI (the train bench at ss_cold and signoff/sar_slice.toml) shared the cores.
 
-Only the last line of `signoff run` decides sign-off, and only SIGNOFF PASS is signed off. While rows of `signoff/pending` stand, the run ends SIGNOFF OPEN.
+Only the last line of `signoff run` decides sign-off, and only SIGNOFF PASS is signed off. While rows of `signoff/pending` stand, the converter's run ends SIGNOFF OPEN.
 
 ## Use
 
