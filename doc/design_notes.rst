@@ -135,6 +135,12 @@ False decision memory from the time grid
 Chained decisions corrupted the gain
    Near its threshold slice 1 regenerates slowly and delays the slices after it, which changed the measured gain of slice 6 from -3.2 to -1.2 V/V. The train takes thresholds and gains from the six slices fired at once from CONV.
 
+Offset window walked past a null on its edge
+   The first CI run of the windowed offset bench failed three of 24 samples with "no crossing found". A null between two windows was never bracketed, because a window of ones moved up to a window of zeros and back. Each step now shares its end code with the last window, up to six steps, and the three samples pass.
+
+Drawn slice not judged with the ladder listed
+   With sar_ladder and sar_ladref listed in the trim bench of signoff/sar_slice.toml, signoff reported the trim row as not measured, since those cells have no layout. The bench there lists the slice alone and includes the ladder schematics itself when the netlist lacks them.
+
 Measures inside the control section
    A ``.meas`` with ``param=`` fails in a deck run from ``.control`` ("insertnumber fails"), and ``.meas`` results are not vectors there. Measures are written inside ``.control`` with ``let`` and ``echo``.
 
