@@ -18,9 +18,11 @@ SPREAD_MV = 4.0
 WINDOW = 4
 WALKS = 6
 
-# a decision near the null regenerates slowly, and at ss_cold READY came after 2.2 ns,
-# so the decisions whose READY is checked run longer than the bisection steps
-DECISION_STOP_NS = 3.5
+# a decision near the null regenerates slowly: on the extracted slice at ss_cold the latch's
+# time constant near its trip point is about 0.34 ns, and a decision 0.2 mV from the null
+# raised READY 3.6 ns after fire. The decisions that set the count table therefore run to 5.5 ns,
+# and count by SWP against SWN, as the output register does at the end of the conversion
+DECISION_STOP_NS = 5.5
 
 
 def lanes_of(corner):

@@ -8,7 +8,9 @@ from benches.train import GATES, board
 from gauge.waveform import WaveformError, column, read_wrdata, sample
 
 CODES = ((0, 7, 7), (1, 7, 7), (0, 0, 0))
-KICK_NS = 2.0
+# the extracted slice reaches its decided state only in the transient, not at the operating
+# point, and its gate nodes were still 1 to 5 mV off at 2 ns; the kick waits ten time constants
+KICK_NS = 30.0
 KICK_V = 0.2
 KICK_EDGE_NS = 0.1
 STOP_NS = 100.0

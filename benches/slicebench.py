@@ -266,9 +266,12 @@ def records(output, kind):
 
 
 def bit_of(row, corner, where):
-    difference, ready = row
-    if ready < corner.vdd / 2:
-        raise BenchError(f"{where}: READY never rose, the slice did not finish its decision")
+    """The decision as the output register takes it: SWP against SWN at the end of the run.
+
+    READY is not required: after a decision within a fraction of a millivolt of the null, which
+    regenerates slowly, it rises up to a ready delay later, and the register samples BIT only at
+    the end of the conversion."""
+    difference, _ready = row
     if abs(difference) < corner.vdd / 2:
         raise BenchError(f"{where}: SWP and SWN are not apart at the end of the decision")
     return 1 if difference > 0 else 0

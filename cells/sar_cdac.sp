@@ -25,11 +25,10 @@ xcn4l VTN bn4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=2 $ 2 cu
 xcn5h VTN bn5h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 1 cu, about 33 fF
 xcn5l VTN bn5l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 1 cu, about 33 fF
 
-* gain trim
-* The sampler loses 0.5% of the input and Cp came out at 1.8 Cu, so the converter read 0.99 of
-* full scale. About 0.56 Cu more on each top plate brings the gain back to 1.00.
-xcgp VTP VSS sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ about 18 fF
-xcgn VTN VSS sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ about 18 fF
+* gain
+* The sampler loses 0.5% of the input. With the schematic slices Cp came out at 1.8 Cu and an
+* 18 fF capacitor on each top plate brought the gain to 1.00; the drawn slices add about 14 fF of
+* wiring each on VTP and VTN (83 fF a side for six), so that capacitor is gone.
 CwTP VTP VSS 15f $ wire estimate
 CwTN VTN VSS 15f $ wire estimate
 

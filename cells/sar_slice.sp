@@ -5,10 +5,10 @@
 * slice clock, fire and conv
 XMka1 fireb FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small gate load on the previous ready
 XMka2 fireb CONV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches the fire side
-XMka3 fireb FIRE kmid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stacked pull-down, twice the inverter width
-XMka4 kmid CONV VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stacked pull-down
-XMkb1 ck fireb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives five reset gates
-XMkb2 ck fireb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast rise into the tail gate
+XMka3 fireb FIRE kmid VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; stacked pull-down, wide for the drawn fireb wire
+XMka4 kmid CONV VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; stacked pull-down
+XMkb1 ck fireb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16 ; drives the tail and five reset gates and about 25 ff of drawn wire
+XMkb2 ck fireb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; resets the clock at the end of the conversion, not timed
 
 * strong-arm tail
 XMt tail ck VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=0.87 as=1.16 pd=6.16 ps=8.24 ; strong, so the tail falls before the trim pairs gain a head start
@@ -39,9 +39,9 @@ XMrxp xp ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XMrxn xn ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; internal node reset
 
 * switch outputs
-XMsp1 SWP op VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 30 ff predriver and wire
+XMsp1 SWP op VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 ; 30 ff predriver and about 15 ff of drawn wire
 XMsp2 SWP op VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds low in reset
-XMsn1 SWN on VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to the swp driver
+XMsn1 SWN on VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 ; matched to the swp driver
 XMsn2 SWN on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to the swp driver
 
 * bit buffer, with a matching dummy on swn
@@ -55,17 +55,16 @@ XMd2 dumb SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * ready gate
 XMr1 rn1 SWP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow rise is fine, reset only
 XMr2 done SWN rn1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow rise is fine, reset only
-XMr3 done SWP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; either decision pulls down
-XMr4 done SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; either decision pulls down
+XMr3 done SWP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; either decision pulls down
+XMr4 done SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; either decision pulls down
 
-* ready delay
-* the stage count and length set the delay, about 0.2 ns a long stage at ss_cold; keep the count odd
-XMy1p dly1 done VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel delay stage
-XMy1n dly1 done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel delay stage
-XMy2p dly2 dly1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel delay stage
-XMy2n dly2 dly1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel delay stage
-XMy3p READY dly2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the next fire gate
-XMy3n READY dly2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives the next fire gate
+* ready
+* one inverter after the ready gate: the drawn wire on done (about 16 fF) and READY sets the
+* delay, about 0.3 ns from decision to READY at ss_cold on the extracted slice, which with the
+* next slice's fire path covers the 0.4 ns that bit 1 takes to settle. Two more delay stages
+* cost 42 uW of the power row in their drawn wiring
+XMy3p READY done VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; drives the next fire gates and the wire between slices
+XMy3n READY done VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the next fire gates and the wire between slices
 
 * trim bit complements
 XMt6p trim6b TRIM6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static

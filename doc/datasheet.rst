@@ -3,7 +3,7 @@ gauge-unrolled-sar datasheet
 
 gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130. The input is sampled on the top plates of a binary differential CDAC by a bootstrapped switch. Six identical strong-arm slices then make one decision each, drive their own CDAC bit directly and fire the next slice through their ready output, so no SAR register sits in the conversion loop. Each slice carries a coarse and a fine calibration pair, fed through its own tap switches from one resistor ladder, so the offset of every comparator can be nulled in production test.
 
-Every figure on this page names the bench that made it and says its view. A schematic figure comes from transistor-level ngspice with the kit's models, junction areas and estimated wire loads. An extracted figure comes from the drawn comparator slice, extracted with its wiring capacitance by signoff, with the ladder and its loop on their schematics. The slice is the one drawn block. The whole-converter benches still simulate the schematic slice, and the behavioural model is not written yet.
+Every figure on this page names the bench that made it and says its view. A schematic figure comes from transistor-level ngspice with the kit's models, junction areas and estimated wire loads. An extracted figure comes from the drawn comparator slice, extracted with its wiring capacitance by signoff, with the ladder and its loop on their schematics. The slice is the one drawn block. Every bench of signoff/sar.toml, the whole converter included, simulates the extracted slice in all six positions, and the behavioural model is not written yet.
 
 Pins
 ----
@@ -195,7 +195,7 @@ Figures by view. Schematic rows in the first group come from ``signoff run signo
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench, the trim, train and convert benches once at ten crossings of the specification's supply, temperature and passive ranges, outside CI, and doc/crossings.rst keeps every figure. The recorded run (schematic, without the train bench) was made with the input pair written as 16 fingers of 0.42 um, before it was redrawn as 8 of 0.84 um. Every trim row, the loop's phase margin and the convert rows were met at every crossing: the fine step ran from 1.74 mV (fs_hv_hot) to 2.63 mV (ss_cold_rclow), the range was at least 64.4 mV, the phase margin at least 67.6 degrees (ff_cold) and the largest code error 1 LSB. The hold time constant was at most 2.90 ns (sf_lv_cold). The train bench was run at ss_hv_cold alone (``signoff sim benches/crossings.toml train --corner ss_hv_cold``), where it gave 0.005 mV of drift and 0.001 mV of memory.
+``make crossings`` runs each block's shortest bench, the trim, train and convert benches once at ten crossings of the specification's supply, temperature and passive ranges, outside CI, and doc/crossings.rst keeps every figure. The recorded run (schematic, without the train bench) was made with the input pair written as 16 fingers of 0.42 um, before it was redrawn as 8 of 0.84 um, and before the slice's ready path, fire gate and clock drivers were resized for the drawn wiring; it has not been repeated since. Every trim row, the loop's phase margin and the convert rows were met at every crossing: the fine step ran from 1.74 mV (fs_hv_hot) to 2.63 mV (ss_cold_rclow), the range was at least 64.4 mV, the phase margin at least 67.6 degrees (ff_cold) and the largest code error 1 LSB. The hold time constant was at most 2.90 ns (sf_lv_cold). The train bench was run at ss_hv_cold alone (``signoff sim benches/crossings.toml train --corner ss_hv_cold``), where it gave 0.005 mV of drift and 0.001 mV of memory.
 
 Block figures
 -------------
@@ -356,4 +356,4 @@ Block benches (``make blocks``, schematic). The CDAC and slice benches load thei
 Not yet measured
 ----------------
 
-The test mode (sequencer, tester run on the whole converter) and the behavioural model (SNDR near Nyquist, DNL, INL, agreement with the transistors) are not built yet, so their rows stand open in ``signoff/pending``. The extracted slice does not yet run in the whole converter: about 15 fF of drawn wiring on each node of the ready delay made the decision-to-ready time 1.9 ns at tt, and slices 5 and 6 did not decide within the conversion, so the converter's rows are judged on the schematic slice. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges.
+The test mode (sequencer, tester run on the whole converter) and the behavioural model (SNDR near Nyquist, DNL, INL, agreement with the transistors) are not built yet, so their rows stand open in ``signoff/pending``. The drawn slice's wiring leaves the converter's gain about 3% high (codes one step out near both ends of the convert record) and the slice's input capacitance at 18 to 23 fF against its 6 fF budget. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges.

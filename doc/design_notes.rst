@@ -187,5 +187,17 @@ Narrow input fingers weaker than the schematic
 Trim bits beside the output nodes
    The op and on trunks ran next to the TRIM1, trim1b and trim2b trunks, about 0.8 to 1 fF each, which left about 0.3 mV a code bit and uneven fine steps. Output and drain trunks now keep four slots clear of every wire but the tail. Moving them left on and xn 0.3 to 0.5 fF heavier than op and xp, and the code-0 threshold went to -9 to -13 mV, so short second-metal balance tabs were added on op and xp. The extracted trim bench then gives fine steps of 1.84 to 2.20 mV at tt, 1.94 to 2.62 mV at ss_cold and 1.78 to 2.00 mV at ff_hot.
 
-Ready delay too slow on the drawn slice (open)
-   With the extracted slice in all six positions of the converter, slices 5 and 6 never decided at tt (convert gave codes in steps of four and 3 LSB of error), and slice 6 never decided at ss_cold. The drawn wiring puts about 15 fF on each of done, dly1 and dly2, and the long-channel delay stages took 1.9 ns from decision to READY at tt, so the chain ran out of the 12.5 ns conversion. Minimum-length stages on the same wiring still left slice 6 without a decision at ss_cold (timing). The converter's configuration stays on the schematic slice until the ready path is redrawn, and the row stands in signoff/pending.
+Ready delay and clock too slow on the drawn slice
+   With the extracted slice in all six positions of the converter, slices 5 and 6 never decided at tt (convert gave codes in steps of four and 3 LSB of error), and slices 4 to 6 never decided at ss_cold. slice_decision on the extracted slice at ss_cold gave 1.40 ns from fire to decision and 2.94 ns from decision to READY, against 0.58 and 0.64 ns on the schematic. The drawn wiring put about 15 fF on each of done, dly1 and dly2 (dly1 and dly2, which swing in opposite directions, shared 4.8 fF), 29 fF on fireb and 31 fF on ck. Removing the wiring capacitances of one group at a time in the extracted netlist showed the causes: without those of done, dly1, dly2 and READY the ready time fell to 0.72 ns, without those of fireb, ck and ckd the decision time fell to 0.91 ns. The weak long-channel delay stages (0.42/0.5 um pull-downs) and the 0.84 um stacked pull-down of fireb had been sized for the schematic's bare gate loads, and an attempt with minimum-length delay stages alone still left slice 6 without a decision at ss_cold. The fireb pull-down stack is now 2.52 um, the ck driver 6 um in two fingers and the SWP and SWN pull-ups 4 um in two; the two delay stages are gone (see the power note below), and READY is one inverter after the ready gate, whose drawn wire sets the delay. slice_decision on the extracted slice at ss_cold now gives 0.83 to 0.89 ns and 0.33 ns, and timing at ss_cold a margin of 5.59 ns.
+
+Power over its row with the drawn wiring
+   With the extracted slices the power bench at tt gave 662 uW against the 600 uW row (355 uW on the schematic slice). Removing every wiring capacitance of the slices from the extracted netlist gave 402 uW, so the wiring cost 260 uW, about 0.8 uW for each femtofarad switched once a conversion in each of the six slices. One group at a time: fireb and ck 75 uW, dly1 and dly2 42 uW, ckd 38 uW, tail 35 uW, CONV 26 uW. The fixes: the two delay stages removed (626 uW); the clock-type tracks drawn symmetric only in the rows of the pairs and no further than their terminals elsewhere; CONV edge to edge in one row only; the fire and clock trunks a slot apart; the fire gate and the clock drivers' n devices moved under their p devices, so that fireb and FIRE stay local; the ck driver 6 um instead of 9 and its pull-down 1.5 um. fireb went from 32 to 17 fF, ck from 34 to 21 fF, ckd from 41 to 30 fF, CONV from 25 to 12 fF and FIRE from 14 to 6 fF, and power came to 561 uW at tt.
+
+Converter gain 3% high with the drawn slices
+   The extracted slices add about 14 fF of wiring each on VTP and VTN (4.1 fF of it to xp and 3.9 fF to the tail, from the input pair's stubs), 83 fF a side for six. The top-plate parasitic then came to about 4.3 Cu where 2 Cu was planned, the codes spread out (convert at tt 53 for 52 and 2 for 3, 2 LSB at ff_hot), and the 18 fF gain capacitors that had brought the schematic to a gain of 1.00 now pushed it further up. They are removed; convert then gives 1 LSB at tt and ff_hot, with codes still one step out near both ends. The rest of the gain error stays: the unit capacitor would have to double to absorb it.
+
+Slow regeneration near the null on the extracted slice
+   The offset bench on the extracted slice at ss_cold stopped in six of eight samples with READY low at 3.5 ns: decisions at the window codes that fell within about 0.2 mV of the null hung with op and on near 0.7 V, where both latch devices are near threshold at 1.62 V and -40 C. A sweep of the input in slice_decision gave a regeneration time constant of about 0.34 ns there, and 3.6 ns from fire to READY at 0.2 mV from the null. The decisions whose READY the bench checks now run to 5.5 ns. Low-threshold latch devices halved the time constant in a trial on the extracted netlist but were not taken, because their mismatch would move the untrimmed offset.
+
+Hold bench kicked before the decided slices settled
+   slice_hold on the extracted slice at tt failed: the gate nodes of the decided slices were 1 to 5 mV from their taps when the kick came at 2 ns, because the extracted slice reaches its decided state in the transient rather than at the operating point, and the regeneration kicks its trim gates. The kick now comes at 30 ns, ten hold time constants later.

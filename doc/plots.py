@@ -32,7 +32,7 @@ def convert_plot(folder, out):
     axes.plot(sampled * 1e9, codes, "o", markersize=4, label="converter")
     axes.set_xlabel("sampling instant (ns)")
     axes.set_ylabel("code")
-    finish(figure, axes, "convert at tt, schematic, 2.5 MHz at -1 dBFS", out)
+    finish(figure, axes, "convert at tt, extracted slice, 2.5 MHz at -1 dBFS", out)
 
 
 def ripple_plot(folder, out):
@@ -44,7 +44,7 @@ def ripple_plot(folder, out):
     axes.set_ylim(-80, 5)
     axes.set_xlabel("bin (625 kHz each)")
     axes.set_ylabel("dBFS")
-    finish(figure, axes, "ripple at tt, schematic, 64 points, 30 mVpp at bin 5", out)
+    finish(figure, axes, "ripple at tt, extracted slice, 64 points, 30 mVpp at bin 5", out)
 
 
 def main():

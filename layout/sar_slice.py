@@ -39,6 +39,7 @@ HOLD_NODES = {"gcp", "gcn", "gfp", "gfn"}
 SENSITIVE = HOLD_NODES | {"xp", "xn", "op", "on"}
 SWINGING = set("FIRE fireb ck ckd kmid tail CONV SWP SWN done rn1 dly1 dly2 READY BIT bitb dumb".split())
 QUIET_SLOTS = 4
+CLOCK_TRUNKS = {"FIRE", "fireb", "ck", "ckd", "CONV"}
 BALANCE_TABS = [("op", 3, 2.9), ("xp", 2, 2.15)]
 STRIP_RAILS = {"n": "VSS", "nl": "VSS", "p": "VDD", "pl": "TW"}
 
@@ -124,8 +125,7 @@ high = [f"LAD{k}" for k in (7, 8, 9, 10, 11, 12, 13, 14)]
 low = [f"LAD{k}" for k in (7, 6, 5, 4, 3, 2, 1, 0)]
 
 ROWS = [
-    ("n", [device("fireb", "FIRE", "kmid", 0.84, 0.15), device("kmid", "CONV", "VSS", 0.84, 0.15),
-           device("tail", "ck", "VSS", 10, 0.15, 4), device("ck", "fireb", "VSS", 2, 0.15), device("ckd", "fireb", "VSS", 0.65, 0.15)]),
+    ("n", [device("tail", "ck", "VSS", 10, 0.15, 4)]),
     ("nl", [device("ckd", "gfp", "ckd", FINE_W, FINE_L), device("xp", "gfp", "tail", FINE_W, FINE_L),
             device("ckd", "gcp", "ckd", COARSE_W, COARSE_L, COARSE_FINGERS), device("xp", "gcp", "tail", COARSE_W, COARSE_L, COARSE_FINGERS),
             input_pair(),
@@ -136,18 +136,21 @@ ROWS = [
     ("p", [device("xp", "ck", "VDD", 0.84, 0.15), device("op", "ck", "VDD", 0.84, 0.15), device("op", "on", "VDD", 1.5, 0.15),
            device("on", "op", "VDD", 1.5, 0.15), device("on", "ck", "VDD", 0.84, 0.15), device("xn", "ck", "VDD", 0.84, 0.15)]),
     ("n", [device(f"trim{k}b", f"TRIM{k}", "VSS", 0.42, 0.15) for k in range(4)]
-          + [device("BIT", "bitb", "VSS", 0.6, 0.15), device("bitb", "SWP", "VSS", 0.42, 0.15), device("done", "SWP", "VSS", 0.42, 0.15)],
-     [device("done", "SWN", "VSS", 0.42, 0.15), device("dumb", "SWN", "VSS", 0.42, 0.15),
-      device("dly1", "done", "VSS", 0.42, 0.5), device("dly2", "dly1", "VSS", 0.42, 0.5), device("READY", "dly2", "VSS", 0.42, 0.15)]
-     + [device(f"trim{k}b", f"TRIM{k}", "VSS", 0.42, 0.15) for k in range(4, 7)]),
-    ("p", [device("fireb", "FIRE", "VDD", 0.84, 0.15), device("fireb", "CONV", "VDD", 0.84, 0.15)]
-          + [device(f"trim{k}b", f"TRIM{k}", "VDD", 0.84, 0.15) for k in range(4)]
+          + [device("BIT", "bitb", "VSS", 0.6, 0.15), device("bitb", "SWP", "VSS", 0.42, 0.15), device("done", "SWP", "VSS", 0.84, 0.15)],
+     [device("done", "SWN", "VSS", 0.84, 0.15), device("dumb", "SWN", "VSS", 0.42, 0.15),
+      device("READY", "done", "VSS", 0.84, 0.15)]
+     + [device(f"trim{k}b", f"TRIM{k}", "VSS", 0.42, 0.15) for k in range(4, 7)]
+     # the fire gate and clock drivers sit under their p devices, so fireb and FIRE stay local
+     + [device("ck", "fireb", "VSS", 1.5, 0.15), device("ckd", "fireb", "VSS", 0.65, 0.15),
+        device("fireb", "FIRE", "kmid", 2.52, 0.15), device("kmid", "CONV", "VSS", 2.52, 0.15)]),
+    ("p", [device(f"trim{k}b", f"TRIM{k}", "VDD", 0.84, 0.15) for k in range(4)]
           + [device("BIT", "bitb", "VDD", 1.2, 0.15), device("bitb", "SWP", "VDD", 0.84, 0.15),
-             device("SWP", "op", "VDD", 2, 0.15), device("rn1", "SWP", "VDD", 0.84, 0.15)],
-     [device("done", "SWN", "rn1", 0.84, 0.15), device("SWN", "on", "VDD", 2, 0.15), device("dumb", "SWN", "VDD", 0.84, 0.15),
-      device("dly1", "done", "VDD", 0.84, 0.5), device("dly2", "dly1", "VDD", 0.84, 0.5), device("READY", "dly2", "VDD", 0.84, 0.15)]
+             device("SWP", "op", "VDD", 4, 0.15, 2), device("rn1", "SWP", "VDD", 0.84, 0.15)],
+     [device("done", "SWN", "rn1", 0.84, 0.15), device("SWN", "on", "VDD", 4, 0.15, 2), device("dumb", "SWN", "VDD", 0.84, 0.15),
+      device("READY", "done", "VDD", 1.68, 0.15)]
      + [device(f"trim{k}b", f"TRIM{k}", "VDD", 0.84, 0.15) for k in range(4, 7)]
-     + [device("tail", "ck", "VDD", 0.84, 0.15), device("ck", "fireb", "VDD", 3, 0.15), device("ckd", "fireb", "VDD", 1, 0.15)]),
+     + [device("tail", "ck", "VDD", 0.84, 0.15), device("ck", "fireb", "VDD", 6, 0.15, 2), device("ckd", "fireb", "VDD", 1, 0.15),
+        device("fireb", "FIRE", "VDD", 0.84, 0.15), device("fireb", "CONV", "VDD", 0.84, 0.15)]),
     ("pl", signed(tap_tree("ch", high, ("TRIM3", "TRIM4", "TRIM5"), "chi"), "chi", "gcp", "trim6b", "gcn", "TRIM6")),
     ("pl", signed(tap_tree("cl", low, ("TRIM3", "TRIM4", "TRIM5"), "clo"), "clo", "gcp", "TRIM6", "gcn", "trim6b")),
     ("pl", signed(tap_tree("fh", high, ("TRIM0", "TRIM1", "TRIM2"), "fhi"), "fhi", "gfp", "trim6b", "gfn", "TRIM6")),
@@ -235,6 +238,13 @@ def free(k, net, quiet=True):
     low_level, high_level = min(spans[net]), max(spans[net])
     if any(not (high_level < a or low_level > b) for a, b, _ in taken[k]):
         return False
+    # the fire and clock trunks run from the bottom row to the drivers' row side by side, and
+    # adjacent they shared 5 to 7 fF each, between nets that switch in opposite directions
+    if net in CLOCK_TRUNKS:
+        for j in (k - 1, k + 1):
+            if 0 <= j < len(slots) and any(other in CLOCK_TRUNKS and not (high_level < a or low_level > b)
+                                           for a, b, other in taken[j]):
+                return False
     if quiet:
         for j in range(max(0, k - QUIET_SLOTS), min(len(slots), k + QUIET_SLOTS + 1)):
             if any(clash(net, other) and not (high_level < a or low_level > b) for a, b, other in taken[j]):
@@ -306,14 +316,21 @@ for index, row_terms in enumerate(terminals):
     extents = {}
     for net, x, _, _ in row_terms:
         extents.setdefault(net, []).append(x)
+    paired = any(net in extents for net in ("xp", "xn", "op", "on"))
     intervals = []
     for net, xs in extents.items():
-        if net in RAILS:
+        # a rail runs edge to edge in the lowest row that holds it, for abutment, and elsewhere
+        # no further than its terminals and trunk
+        if net in RAILS and not any(net in {n for n, _, _, _ in terminals[k]} for k in range(index)):
             intervals.append((0.0, width, net))
             continue
         if net in trunk_x:
             xs = xs + [trunk_x[net]]
-        if net in ("tail", "ck", "ckd"):
+        # clock-type tracks are drawn symmetric in the rows of the pairs, where their own
+        # terminals lie on both sides; a driver's track runs no further than its terminals,
+        # since each femtofarad there costs 0.8 uW over six slices
+        if (net in ("tail", "ck", "ckd") and paired
+                and min(xs) < centre - 0.1 and max(xs) > centre + 0.1):
             reach = max(abs(x - centre) for x in xs)
             xs = [centre - reach, centre + reach]
         intervals.append((min(xs) - 0.2, max(xs) + 0.2, net))

@@ -74,9 +74,12 @@ def test_count_table_missing_or_unfinished_fails():
     with pytest.raises(BenchError):
         count_table(CORNER, LANES[1], window_rows(4, codes), codes)
     rows = window_rows(4, codes)
-    rows["t3", "a"] = [1.7, 0.2]
+    rows["t3", "a"] = [0.3, 0.2]
     with pytest.raises(BenchError):
         count_table(CORNER, LANES[0], rows, codes)
+    # decided late, READY not yet up: counted as the register takes it
+    rows["t3", "a"] = [1.7, 0.2]
+    assert count_table(CORNER, LANES[0], rows, codes)[3] == 64
 
 
 def test_repeat_may_differ_only_at_the_null():

@@ -83,10 +83,13 @@ def test_records_reject_garbled_rows():
 def test_unfinished_decision_fails():
     assert bit_of([1.7, 1.8], CORNER, "x") == 1
     assert bit_of([-1.7, 1.8], CORNER, "x") == 0
-    with pytest.raises(BenchError):
-        bit_of([1.7, 0.1], CORNER, "x")
+    # a late decision near the null: SWP and SWN apart, READY still on its way up
+    assert bit_of([1.7, 0.1], CORNER, "x") == 1
+    assert bit_of([-1.7, 0.1], CORNER, "x") == 0
     with pytest.raises(BenchError):
         bit_of([0.2, 1.8], CORNER, "x")
+    with pytest.raises(BenchError):
+        bit_of([-0.2, 0.1], CORNER, "x")
 
 
 def test_ladder_schematics_only_where_the_netlist_lacks_them(tmp_path):

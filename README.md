@@ -19,7 +19,7 @@ gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a mul
 
 ## Results
 
-The view says where a figure comes from: the schematic (transistor-level ngspice with the SKY130 models, junction areas and estimated wire loads) or the extracted slice (the drawn comparator slice with its extracted wiring capacitance, fed by the schematic ladder). The whole-converter benches still simulate the schematic slice, because the drawn slice's ready path is too slow in the converter (see signoff/pending). Offset and trim are the worst over six slices, and the offset rows are also the worst over 8 fixed-seed mismatch samples a corner. Every figure comes from the CI run of `signoff run` on the configuration named.
+The view says where a figure comes from: the schematic (transistor-level ngspice with the SKY130 models, junction areas and estimated wire loads) or the extracted slice (the drawn comparator slice with its extracted wiring capacitance, fed by the schematic ladder). Every bench of signoff/sar.toml simulates the extracted slice in all six positions, with the other blocks on their schematics. Offset and trim are the worst over six slices, and the offset rows are also the worst over 8 fixed-seed mismatch samples a corner. Every figure comes from the CI run of `signoff run` on the configuration named.
 
 | figure | value | limit | view | corner | run and bench |
 |---|---|---|---|---|---|
