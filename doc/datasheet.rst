@@ -64,7 +64,7 @@ The slice is drawn by ``layout/sar_slice.py`` (``make layout``, which writes bui
 Performance
 -----------
 
-Figures by view. Schematic rows in the first group come from ``signoff run signoff/sar.toml``, the extracted trim range from ``signoff run signoff/sar_slice.toml``, both in CI. Offset and trim figures are the worst of six slices. signoff run does not measure the goals (train and hold time constant), so their figures come from ``signoff sim`` runs of those benches.
+Figures by view. The extracted rows come from ``signoff run signoff/sar.toml`` in CI, which simulates the drawn slice, extracted with its wiring capacitance, in all six positions of every bench, with the ladder, loop and other blocks on their schematics (signoff's own table calls these rows "on the schematic", because the other blocks are not drawn). The trim range of the slice configuration comes from ``signoff run signoff/sar_slice.toml``, also in CI. Offset and trim figures are the worst of six slices. signoff run does not measure the goals (train and hold time constant), so their figures come from ``signoff sim`` runs of those benches.
 
 .. list-table::
    :header-rows: 1
@@ -78,103 +78,97 @@ Figures by view. Schematic rows in the first group come from ``signoff run signo
    * - Largest code error, 2.5 MHz at -1 dBFS
      - 1 LSB
      - at most 1 LSB
-     - schematic
+     - extracted slice
      - tt, ss_cold, ff_hot
      - convert
    * - Residual offset after the tester search
-     - 2.54 mV (ss_cold)
+     - 2.15 mV (ss_cold)
      - at most 4.5 mV
-     - schematic
+     - extracted slice
      - tt, ss_cold, ff_hot, 8 samples each
      - offset
    * - Untrimmed offset, worst and rms of 144 slice draws
-     - 31.2 mV, 10.4 mV
-     - quoted
-     - schematic
+     - 40.9 mV, 13.8 mV
+     - quoted (sigma budget 12 mV)
+     - extracted slice
      - tt, ss_cold, ff_hot, 8 samples each
      - offset
    * - Trim range
-     - 63.6 mV (65.4 at tt, 68.7 at ss_cold)
+     - 59.4 mV (60.7 at tt, 62.7 at ss_cold)
      - at least 50 mV
-     - schematic
+     - extracted slice
      - ff_hot
      - trim
    * - Fine step
-     - 1.82 to 2.40 mV
+     - 1.39 to 2.40 mV
      - 0.8 to 3 mV
-     - schematic
-     - ff_hot, ss_cold
+     - extracted slice
+     - tt, ss_cold
      - trim
    * - Coarse/fine overlap
-     - 5.31 mV
+     - 4.74 mV
      - at least 0
-     - schematic
-     - ss_cold
+     - extracted slice
+     - tt
      - trim
-   * - Trim range of the drawn slice
-     - 62.3 mV
+   * - Trim range, slice configuration
+     - 59.4 mV (60.7 at tt, 62.7 at ss_cold)
      - at least 50 mV
-     - extracted
-     - ff_hot (64.3 at tt, 67.8 at ss_cold)
+     - extracted slice
+     - ff_hot
      - trim in signoff/sar_slice.toml
-   * - Fine step of the drawn slice
-     - 1.78 to 2.62 mV
-     - 0.8 to 3 mV
-     - extracted
-     - ff_hot, ss_cold
-     - ``signoff sim signoff/sar_slice.toml trim``
    * - Phase margin of the reference loop
-     - 68.9 deg (71.2 at tt, 74.4 at ss_cold)
+     - 68.7 deg (71.0 at tt, 74.3 at ss_cold)
      - at least 60 deg
-     - schematic
+     - extracted slice (as load)
      - ff_hot
      - ladder_loop
    * - Last decision to next sampling edge, 40 MS/s
-     - 6.16 ns
+     - 5.59 ns
      - at least 2 ns
-     - schematic
+     - extracted slice
      - ss_cold
      - timing
    * - Last decision to next sampling edge, 50 MS/s
-     - 5.76 ns
+     - 5.60 ns
      - at least 2 ns (stretch)
-     - schematic
+     - extracted slice
      - tt
      - timing50
    * - Spur from 30 mVpp, 3.125 MHz supply ripple
-     - -49.3 dBFS
+     - -47.9 dBFS
      - at most -44 dBFS
-     - schematic
+     - extracted slice
      - tt
      - ripple
    * - SNDR, 4.375 MHz at -1 dBFS, 64 points, ripple on
-     - 37.8 dB
+     - 37.1 dB
      -  
-     - schematic
+     - extracted slice
      - tt
      - ripple
    * - Power from VDD and VREF, ladder included, 40 MS/s
-     - 355 uW
+     - 561 uW
      - at most 600 uW
-     - schematic
+     - extracted slice
      - tt
      - power
    * - Trim drift in a 40 MS/s train, worst slice
-     - 0.010 mV
+     - 0.145 mV (0.095 at tt, 0.136 at ff_hot)
      - at most 0.3 mV (goal)
-     - schematic
-     - ff_hot (0.007 at tt, 0.003 at ss_cold)
+     - extracted slice
+     - ss_cold
      - ``signoff sim signoff/sar.toml train``
    * - Decision memory in the same train
-     - 0.002 mV
+     - 0.079 mV (0.020 at tt and at ff_hot)
      - at most 0.3 mV (goal)
-     - schematic
-     - ff_hot (0.0005 at tt, 0.001 at ss_cold)
+     - extracted slice
+     - ss_cold
      - ``signoff sim signoff/sar.toml train``
    * - Hold time constant of the trim gates
-     - 2.68 ns (1.66 at tt, 1.24 at ff_hot)
+     - 3.68 ns (2.29 at tt, 1.81 at ff_hot)
      - at most 10 ns (goal)
-     - schematic
+     - extracted slice
      - ss_cold
      - ``signoff sim signoff/sar.toml slice_hold``
    * - Ladder and loop current
@@ -186,11 +180,11 @@ Figures by view. Schematic rows in the first group come from ``signoff run signo
 
 .. figure:: convert_tt.png
 
-   Codes of the convert record against the ideal 6-bit quantizer, schematic at tt (``signoff sim signoff/sar.toml convert --corner tt``, plotted by ``doc/plots.py`` through ``make plots``).
+   Codes of the convert record against the ideal 6-bit quantizer, extracted slice at tt, from the CI run of ``signoff run signoff/sar.toml`` (commit 23950d5), plotted by ``doc/plots.py``. The codes spread about 3% wider than the ideal quantizer's, one code out near both ends (see the design notes). ``make plots`` remakes it from a fresh ``signoff sim`` run.
 
 .. figure:: ripple_tt.png
 
-   Spectrum of the ripple record, schematic at tt (``signoff sim signoff/sar.toml ripple --corner tt``, plotted by ``doc/plots.py``). The ripple falls in bin 5, and the row judges bins 2, 5 and 12.
+   Spectrum of the ripple record, extracted slice at tt, from the same CI run, plotted by ``doc/plots.py``. The ripple falls in bin 5, and the row judges bins 2, 5 and 12.
 
 Crossings
 ---------
@@ -200,7 +194,7 @@ Crossings
 Block figures
 -------------
 
-Block benches (``make blocks``, schematic). The CDAC and slice benches load their blocks with kit-device estimates of the neighbouring blocks. The ladder, loop and hold rows are from runs of the present design. The other slice rows were measured before the tap switches were widened, the charge dummies added and the input pair redrawn as eight fingers, and the sampler and CDAC rows before their isolated p-well capacitances were added (sample_track then gave -75.9 dBc of tracking distortion and cdac_settle 0.26 ns for bit 1 at tt).
+Block benches (``make blocks``). The CDAC and slice benches load their blocks with kit-device estimates of the neighbouring blocks. The rows marked extracted are ``signoff sim signoff/sar.toml BENCH`` runs of the drawn slice as it is now, made on 2026-12-20; every other row is a schematic run. The ladder and loop rows are from runs of the present design. The sampler and CDAC rows were measured before their isolated p-well capacitances were added (sample_track then gave -75.9 dBc of tracking distortion and cdac_settle 0.26 ns for bit 1 at tt), and the CDAC rows before its 18 fF gain capacitors were removed.
 
 .. list-table::
    :header-rows: 1
@@ -268,26 +262,33 @@ Block benches (``make blocks``, schematic). The CDAC and slice benches load thei
      - 780 ohm
      - under 2 kohm
      - short_ron
-   * - sar_slice
+   * - sar_slice (extracted)
      - decision for 12.5 mV at 0.9 V common mode
-     - 0.40 ns
-     - 0.58 ns
-     - 0.32 ns
+     - 0.55 ns
+     - 0.83 ns
+     - 0.42 ns
      - 1.0 ns at ss_cold
      - slice_decision
-   * - sar_slice
+   * - sar_slice (extracted)
      - decision for 12.5 mV at 1.1 V common mode
-     - 0.39 ns
-     - 0.56 ns
-     - 0.31 ns
+     - 0.54 ns
+     - 0.89 ns (over its budget)
+     - 0.41 ns
      - 0.7 ns at ss_cold
      - slice_decision
-   * - sar_slice
+   * - sar_slice (extracted)
+     - decision to READY
+     - 0.22 ns
+     - 0.33 ns
+     - 0.16 ns
+     - 
+     - slice_decision
+   * - sar_slice (extracted)
      - input capacitance in reset, after the decision
-     - 4.2, 8.0 fF
-     - 4.1, 8.4 fF
-     - 4.3, 9.0 fF
-     - 6 fF
+     - 18.0, 22.8 fF
+     - 18.0, 23.6 fF
+     - 18.1, 22.2 fF
+     - 6 fF (over its budget)
      - slice_input
    * - sar_ladder, sar_ladref
      - string and loop current
@@ -310,11 +311,11 @@ Block benches (``make blocks``, schematic). The CDAC and slice benches load thei
      - 68.9 deg
      - at least 60 deg
      - ladder_loop
-   * - sar_slice
+   * - sar_slice (extracted)
      - hold time constant, lowest tap of window A
-     - 1.66 ns
-     - 2.68 ns
-     - 1.24 ns
+     - 2.29 ns
+     - 3.68 ns
+     - 1.81 ns
      - 10 ns
      - slice_hold
    * - sar_clkgen
@@ -356,4 +357,4 @@ Block benches (``make blocks``, schematic). The CDAC and slice benches load thei
 Not yet measured
 ----------------
 
-The test mode (sequencer, tester run on the whole converter) and the behavioural model (SNDR near Nyquist, DNL, INL, agreement with the transistors) are not built yet, so their rows stand open in ``signoff/pending``. The drawn slice's wiring leaves the converter's gain about 3% high (codes one step out near both ends of the convert record) and the slice's input capacitance at 18 to 23 fF against its 6 fF budget. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges.
+The test mode (sequencer, tester run on the whole converter) and the behavioural model (SNDR near Nyquist, DNL, INL, agreement with the transistors) are not built yet, so their rows stand open in ``signoff/pending``. The drawn slice's wiring leaves the converter's gain about 3% high (codes one step out near both ends of the convert record) and the slice's input capacitance at 18 to 23 fF against its 6 fF budget. On the extracted slice the decision at the 1.1 V common mode takes 0.89 ns at ss_cold against its 0.7 ns budget, and the untrimmed offset is 13.8 mV rms against a 12 mV sigma budget; the converter's rows are met regardless, and all three stand in ``signoff/pending``. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges.

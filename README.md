@@ -23,27 +23,27 @@ The view says where a figure comes from: the schematic (transistor-level ngspice
 
 | figure | value | limit | view | corner | run and bench |
 |---|---|---|---|---|---|
-| largest code error, 2.5 MHz at -1 dBFS | 1 LSB | at most 1 LSB | schematic | tt, ss_cold, ff_hot | signoff/sar.toml, convert |
-| residual offset after the tester search | 2.54 mV | at most 4.5 mV | schematic | ss_cold (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
-| untrimmed offset (quoted) | 31.2 mV, rms 10.4 mV | none | schematic | ss_cold (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
-| trim range | 63.6 mV | at least 50 mV | schematic | ff_hot (65.4 at tt, 68.7 at ss_cold) | signoff/sar.toml, trim |
-| fine step | 1.82 to 2.40 mV | 0.8 to 3 mV | schematic | ff_hot, ss_cold | signoff/sar.toml, trim |
-| coarse/fine overlap | 5.31 mV | at least 0 | schematic | ss_cold | signoff/sar.toml, trim |
-| trim range of the drawn slice | 62.3 mV | at least 50 mV | extracted | ff_hot (64.3 at tt, 67.8 at ss_cold) | signoff/sar_slice.toml, trim |
+| largest code error, 2.5 MHz at -1 dBFS | 1 LSB | at most 1 LSB | extracted slice | tt, ss_cold, ff_hot | signoff/sar.toml, convert |
+| residual offset after the tester search | 2.15 mV | at most 4.5 mV | extracted slice | ss_cold (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
+| untrimmed offset (quoted) | 40.9 mV, rms 13.8 mV | none (sigma budget 12 mV) | extracted slice | ff_hot (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
+| trim range | 59.4 mV | at least 50 mV | extracted slice | ff_hot (60.7 at tt, 62.7 at ss_cold) | signoff/sar.toml, trim |
+| fine step | 1.39 to 2.40 mV | 0.8 to 3 mV | extracted slice | tt, ss_cold | signoff/sar.toml, trim |
+| coarse/fine overlap | 4.74 mV | at least 0 | extracted slice | tt | signoff/sar.toml, trim |
+| trim range, slice configuration | 59.4 mV (60.7 at tt, 62.7 at ss_cold) | at least 50 mV | extracted slice | ff_hot | signoff/sar_slice.toml, trim |
 | DRC errors and LVS of the drawn slice | 0, match | 0, match | layout | | signoff/sar_slice.toml |
-| phase margin of the ladder's reference loop | 68.9 deg | at least 60 deg | schematic | ff_hot (71.2 at tt, 74.4 at ss_cold) | signoff/sar.toml, ladder_loop |
-| last decision to next sampling edge, 40 MS/s | 6.16 ns | at least 2 ns | schematic | ss_cold | signoff/sar.toml, timing |
-| last decision to next sampling edge, 50 MS/s (stretch) | 5.76 ns | at least 2 ns | schematic | tt | signoff/sar.toml, timing50 |
-| spur from 30 mVpp supply ripple | -49.3 dBFS | at most -44 dBFS | schematic | tt | signoff/sar.toml, ripple |
-| SNDR of the ripple record, 4.375 MHz, 64 points | 37.8 dB | | schematic | tt | signoff/sar.toml, ripple |
-| power from VDD and VREF at 40 MS/s | 355 uW | at most 600 uW | schematic | tt | signoff/sar.toml, power |
-| trim drift and decision memory in a 40 MS/s train (goals) | 0.010 mV, 0.002 mV | at most 0.3 mV each | schematic | ff_hot, tt, ss_cold | `signoff sim signoff/sar.toml train`, outside signoff run |
-| hold time constant of the trim gates (goal) | 2.90 ns | at most 10 ns | schematic | sf_lv_cold, over 13 corners | `signoff sim ... slice_hold`, outside signoff run |
+| phase margin of the ladder's reference loop | 68.7 deg | at least 60 deg | schematic loop, extracted slices as load | ff_hot (71.0 at tt, 74.3 at ss_cold) | signoff/sar.toml, ladder_loop |
+| last decision to next sampling edge, 40 MS/s | 5.59 ns | at least 2 ns | extracted slice | ss_cold | signoff/sar.toml, timing |
+| last decision to next sampling edge, 50 MS/s (stretch) | 5.60 ns | at least 2 ns | extracted slice | tt | signoff/sar.toml, timing50 |
+| spur from 30 mVpp supply ripple | -47.9 dBFS | at most -44 dBFS | extracted slice | tt | signoff/sar.toml, ripple |
+| SNDR of the ripple record, 4.375 MHz, 64 points | 37.1 dB | | extracted slice | tt | signoff/sar.toml, ripple |
+| power from VDD and VREF at 40 MS/s | 561 uW | at most 600 uW | extracted slice | tt | signoff/sar.toml, power |
+| trim drift and decision memory in a 40 MS/s train (goals) | 0.145 mV, 0.079 mV | at most 0.3 mV each | extracted slice | ss_cold (drift 0.095 at tt, 0.136 at ff_hot) | `signoff sim signoff/sar.toml train`, outside signoff run |
+| hold time constant of the trim gates (goal) | 3.68 ns | at most 10 ns | extracted slice | ss_cold (2.29 at tt, 1.81 at ff_hot) | `signoff sim ... slice_hold`, outside signoff run |
 | SNDR near Nyquist after trim, model | not built | at least 34 dB | model | all | pending |
 | model against transistors | not built | within 1.5 dB | model | tt | pending |
 | test-mode counts, sequencer, flow | not built | | | tt | pending |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 2906ceb, this machine's 8 cores) took 2,055 s of wall time, and `make test` used 104 min of user and 1.1 min of system CPU. signoff/sar.toml ended SIGNOFF OPEN (spec 11 of 19 items passed, the 8 others and the 3 goals on signoff/pending, planted fault caught) and signoff/sar_slice.toml SIGNOFF PASS. During its first 11 minutes, two runs outside CI (the train bench at ss_cold and signoff/sar_slice.toml) shared the cores.
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 23950d5, this machine's 8 cores) took 3,530 s of wall time, and `make test` used 204 min of user and 1.7 min of system CPU (3.4 CPU-hours, within the 4 aimed at). signoff/sar.toml ended SIGNOFF OPEN (spec 11 of 19 items passed, the 8 others and the 3 goals on signoff/pending, planted fault caught) and signoff/sar_slice.toml SIGNOFF PASS. During its first 8 minutes four ngspice runs outside CI (two train benches) shared the cores, and one more during the following 25 minutes (block benches of the slice). The wall time is over the 30 minutes aimed at: the ripple bench, 68 conversions of the whole converter with the extracted slices, ran for 1,675 s, and signoff started it only 1,123 s into the spec stage (2,800 s in all), because it starts benches in the order of the locked rows rather than that of sar.toml (doc/bench_times.rst).
 
 Only the last line of `signoff run` decides sign-off, and only SIGNOFF PASS is signed off. While rows of `signoff/pending` stand, the converter's run ends SIGNOFF OPEN.
 
