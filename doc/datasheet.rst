@@ -180,7 +180,7 @@ Figures by view. The extracted rows come from ``signoff run signoff/sar.toml`` i
 
 .. figure:: convert_tt.png
 
-   Codes of the convert record against the ideal 6-bit quantizer, extracted slice at tt, from the CI run of ``signoff run signoff/sar.toml`` (commit 23950d5), plotted by ``doc/plots.py``. The codes spread about 3% wider than the ideal quantizer's, one code out near both ends (see the design notes). ``make plots`` remakes it from a fresh ``signoff sim`` run.
+   Codes of the convert record against the ideal 6-bit quantizer, extracted slice at tt, from the CI run of ``signoff run signoff/sar.toml`` (commit 23950d5), plotted by ``doc/plots.py``. The codes spread wider than the ideal quantizer's, one code out near both ends: a gain of 1.030 at tt (see the design notes). ``make plots`` remakes it from a fresh ``signoff sim`` run.
 
 .. figure:: ripple_tt.png
 
@@ -357,4 +357,4 @@ Block benches (``make blocks``). The CDAC and slice benches load their blocks wi
 Not yet measured
 ----------------
 
-The test mode (sequencer, tester run on the whole converter) and the behavioural model (SNDR near Nyquist, DNL, INL, agreement with the transistors) are not built yet, so their rows stand open in ``signoff/pending``. The drawn slice's wiring leaves the converter's gain about 3% high (codes one step out near both ends of the convert record) and the slice's input capacitance at 18 to 23 fF against its 6 fF budget. On the extracted slice the decision at the 1.1 V common mode takes 0.89 ns at ss_cold against its 0.7 ns budget, and the untrimmed offset is 13.8 mV rms against a 12 mV sigma budget; the converter's rows are met regardless, and all three stand in ``signoff/pending``. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges.
+The test mode (sequencer, tester run on the whole converter) and the behavioural model (SNDR near Nyquist, DNL, INL, agreement with the transistors) are not built yet, so their rows stand open in ``signoff/pending``. The drawn slice's wiring leaves the converter's gain high: 1.030 at tt, 1.021 at ss_cold and 1.038 at ff_hot, by a least-squares fit of code against the sampled input on the records of the CI run of 23950d5 (a one-off script, not a bench of the project), so the CDAC's 3% gain budget is missed at ff_hot (codes one step out near both ends of the convert record) and the slice's input capacitance at 18 to 23 fF against its 6 fF budget. On the extracted slice the decision at the 1.1 V common mode takes 0.89 ns at ss_cold against its 0.7 ns budget, and the untrimmed offset is 13.8 mV rms against a 12 mV sigma budget; the converter's rows are met regardless, and all three stand in ``signoff/pending``. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges.

@@ -193,11 +193,14 @@ Ready delay and clock too slow on the drawn slice
 Power over its row with the drawn wiring
    With the extracted slices the power bench at tt gave 662 uW against the 600 uW row (355 uW on the schematic slice). Removing every wiring capacitance of the slices from the extracted netlist gave 402 uW, so the wiring cost 260 uW, about 0.8 uW for each femtofarad switched once a conversion in each of the six slices. One group at a time: fireb and ck 75 uW, dly1 and dly2 42 uW, ckd 38 uW, tail 35 uW, CONV 26 uW. The fixes: the two delay stages removed (626 uW); the clock-type tracks drawn symmetric only in the rows of the pairs and no further than their terminals elsewhere; CONV edge to edge in one row only; the fire and clock trunks a slot apart; the fire gate and the clock drivers' n devices moved under their p devices, so that fireb and FIRE stay local; the ck driver 6 um instead of 9 and its pull-down 1.5 um. fireb went from 32 to 17 fF, ck from 34 to 21 fF, ckd from 41 to 30 fF, CONV from 25 to 12 fF and FIRE from 14 to 6 fF, and power came to 561 uW at tt.
 
-Converter gain 3% high with the drawn slices
-   The extracted slices add about 14 fF of wiring each on VTP and VTN (4.1 fF of it to xp and 3.9 fF to the tail, from the input pair's stubs), 83 fF a side for six. The top-plate parasitic then came to about 4.3 Cu where 2 Cu was planned, the codes spread out (convert at tt 53 for 52 and 2 for 3, 2 LSB at ff_hot), and the 18 fF gain capacitors that had brought the schematic to a gain of 1.00 now pushed it further up. They are removed; convert then gives 1 LSB at tt and ff_hot, with codes still one step out near both ends. The rest of the gain error stays: the unit capacitor would have to double to absorb it.
+Converter gain 2 to 4% high with the drawn slices
+   The extracted slices add about 14 fF of wiring each on VTP and VTN (4.1 fF of it to xp and 3.9 fF to the tail, from the input pair's stubs), 83 fF a side for six. The top-plate parasitic then came to about 4.3 Cu where 2 Cu was planned, the codes spread out (convert at tt 53 for 52 and 2 for 3, 2 LSB at ff_hot), and the 18 fF gain capacitors that had brought the schematic to a gain of 1.00 now pushed it further up. They are removed; convert then gives 1 LSB at every corner, with codes still one step out near both ends. The rest of the gain error stays, 1.030 at tt, 1.021 at ss_cold and 1.038 at ff_hot by a least-squares fit of code against the sampled input on the records of the CI run of 23950d5 (a one-off script, not a bench of the project): the unit capacitor would have to double to absorb it.
 
 Slow regeneration near the null on the extracted slice
    The offset bench on the extracted slice at ss_cold stopped in six of eight samples with READY low at 3.5 ns: decisions at the window codes that fell within about 0.2 mV of the null hung with op and on near 0.7 V, where both latch devices are near threshold at 1.62 V and -40 C. A sweep of the input in slice_decision gave a regeneration time constant of about 0.34 ns there, and 3.6 ns from fire to READY at 0.2 mV from the null. The decisions whose READY the bench checks now run to 5.5 ns. Low-threshold latch devices halved the time constant in a trial on the extracted netlist but were not taken, because their mismatch would move the untrimmed offset.
 
 Hold bench kicked before the decided slices settled
    slice_hold on the extracted slice at tt failed: the gate nodes of the decided slices were 1 to 5 mV from their taps when the kick came at 2 ns, because the extracted slice reaches its decided state in the transient rather than at the operating point, and the regeneration kicks its trim gates. The kick now comes at 30 ns, ten hold time constants later.
+
+Train bench over its time limit on the extracted slice
+   ``signoff sim signoff/sar.toml train`` stopped at its 20-minute limit at tt and ss_cold with the extracted slices, which cost about 30 CPU-min a corner against 17 on the schematic, and the cores were shared. Its limit is now 45 minutes; the runs that gave the goal figures took 17 minutes each.

@@ -37,7 +37,7 @@ TRACK_ORDER = ["VTP", "xp", "op", "SWP", ("tail", "ck"), "SWN", "on", "xn", "VTN
 TRACK_RANK = {net: rank for rank, item in enumerate(TRACK_ORDER) for net in ((item,) if isinstance(item, str) else item)}
 HOLD_NODES = {"gcp", "gcn", "gfp", "gfn"}
 SENSITIVE = HOLD_NODES | {"xp", "xn", "op", "on"}
-SWINGING = set("FIRE fireb ck ckd kmid tail CONV SWP SWN done rn1 dly1 dly2 READY BIT bitb dumb".split())
+SWINGING = set("FIRE fireb ck ckd kmid tail CONV SWP SWN done rn1 READY BIT bitb dumb".split())
 QUIET_SLOTS = 4
 CLOCK_TRUNKS = {"FIRE", "fireb", "ck", "ckd", "CONV"}
 BALANCE_TABS = [("op", 3, 2.9), ("xp", 2, 2.15)]
@@ -238,8 +238,8 @@ def free(k, net, quiet=True):
     low_level, high_level = min(spans[net]), max(spans[net])
     if any(not (high_level < a or low_level > b) for a, b, _ in taken[k]):
         return False
-    # the fire and clock trunks run from the bottom row to the drivers' row side by side, and
-    # adjacent they shared 5 to 7 fF each, between nets that switch in opposite directions
+    # the clock trunks run from the pair rows up to the drivers' rows side by side, and adjacent
+    # the fire and clock trunks shared 5 to 7 fF each, between nets that switch in opposite directions
     if net in CLOCK_TRUNKS:
         for j in (k - 1, k + 1):
             if 0 <= j < len(slots) and any(other in CLOCK_TRUNKS and not (high_level < a or low_level > b)
