@@ -16,7 +16,7 @@ build/.setup: requirements.txt
 	mkdir -p build && touch $@
 
 tools:
-	@for tool in $(SIGNOFF) ngspice; do \
+	@for tool in $(SIGNOFF) ngspice iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
@@ -65,12 +65,18 @@ crossings: setup tools
 	  "$$(echo $(CROSSING_BENCHES) | tr ' ' ,)" "$(CROSSINGS)" > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
-# doc/convert_tt.png and doc/ripple_tt.png, from fresh runs at tt
+# the datasheet's plots from fresh runs: model spectrum at tt, trim transfer at the extreme
+# corners, the reference loop's gain and phase, the drawn slice
 plots: setup tools picture
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements-plots.txt
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/plots/convert
-	$(SIGNOFF) sim $(CONFIG) ripple --corner tt --out build/plots/ripple
-	$(PYTHON) doc/plots.py build/plots/convert/spec/convert/tt build/plots/ripple/spec/ripple/tt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model_tt
+	@for corner in ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out build/plots/trim_$$corner || exit 1; \
+	done
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) ladder_loop --corner $$corner --out build/plots/ladder_loop_$$corner || exit 1; \
+	done
+	$(PYTHON) doc/plots.py build/plots
 
 clean:
 	rm -rf build

@@ -137,6 +137,12 @@ def main():
             table[lane.name, code] = scale * second[lane.name, code] + shift
     print(f"estimate_error_mv = {worst:.3f}")
 
+    # transfer for the datasheet's plot
+    with open(corner.folder / "trim_transfer.txt", "w") as handle:
+        for lane in lanes:
+            for code in table_codes():
+                handle.write(f"{lane.name} {correction(*code)} {table[lane.name, code]:.4f}\n")
+
     for lane in lanes:
         print(f"step_{lane.name}_mv = {(table[lane.name, (0, 7, 7)] - table[lane.name, (1, 7, 7)]) / 70:.4f}")
     # the reach comes from real decisions, the steps from the linear estimate

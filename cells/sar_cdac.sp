@@ -2,28 +2,132 @@
 .subckt sar_cdac VTP VTN SWP5 SWP4 SWP3 SWP2 SWP1 SWN5 SWN4 SWN3 SWN2 SWN1 CAL VREF VDD VSS
 
 * capacitor array
-* Each half is one instance with m= because unit mismatch is not simulated yet. It must become
-* separate unit instances before mismatch runs. Top plates (c0) face the comparators.
-xcp1a VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=16 $ 16 cu
-xcp1b VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=16 $ 16 cu
-xcp2h VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=8 $ 8 cu
-xcp2l VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=8 $ 8 cu
-xcp3h VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=4 $ 4 cu
-xcp3l VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=4 $ 4 cu
-xcp4h VTP bp4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=2 $ 2 cu
-xcp4l VTP bp4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=2 $ 2 cu
-xcp5h VTP bp5h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 1 cu, about 33 fF
-xcp5l VTP bp5l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 1 cu, about 33 fF
-xcn1a VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=16 $ 16 cu
-xcn1b VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=16 $ 16 cu
-xcn2h VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=8 $ 8 cu
-xcn2l VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=8 $ 8 cu
-xcn3h VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=4 $ 4 cu
-xcn3l VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=4 $ 4 cu
-xcn4h VTN bn4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=2 $ 2 cu
-xcn4l VTN bn4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 m=2 $ 2 cu
-xcn5h VTN bn5h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 1 cu, about 33 fF
-xcn5l VTN bn5l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 1 cu, about 33 fF
+* One instance a unit, so that every unit draws its own mismatch. Top plates (c0) face the
+* comparators, and each half is named by its bottom-plate node.
+xcp1a_1 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ about 33 fF
+xcp1a_2 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_3 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_4 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_5 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_6 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_7 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_8 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_9 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_10 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_11 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_12 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_13 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_14 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_15 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_16 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_1 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_2 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_3 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_4 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_5 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_6 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_7 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_8 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_9 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_10 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_11 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_12 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_13 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_14 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_15 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1b_16 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2h_1 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2h_2 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2h_3 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2h_4 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2h_5 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2h_6 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2h_7 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2h_8 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2l_1 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2l_2 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2l_3 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2l_4 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2l_5 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2l_6 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2l_7 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp2l_8 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp3h_1 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp3h_2 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp3h_3 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp3h_4 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp3l_1 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp3l_2 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp3l_3 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp3l_4 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp4h_1 VTP bp4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp4h_2 VTP bp4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp4l_1 VTP bp4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp4l_2 VTP bp4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp5h_1 VTP bp5h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp5l_1 VTP bp5l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_1 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ about 33 fF
+xcn1a_2 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_3 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_4 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_5 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_6 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_7 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_8 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_9 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_10 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_11 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_12 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_13 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_14 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_15 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1a_16 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_1 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_2 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_3 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_4 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_5 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_6 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_7 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_8 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_9 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_10 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_11 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_12 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_13 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_14 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_15 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn1b_16 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2h_1 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2h_2 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2h_3 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2h_4 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2h_5 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2h_6 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2h_7 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2h_8 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2l_1 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2l_2 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2l_3 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2l_4 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2l_5 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2l_6 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2l_7 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn2l_8 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn3h_1 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn3h_2 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn3h_3 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn3h_4 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn3l_1 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn3l_2 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn3l_3 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn3l_4 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn4h_1 VTN bn4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn4h_2 VTN bn4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn4l_1 VTN bn4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn4l_2 VTN bn4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn5h_1 VTN bn5h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcn5l_1 VTN bn5l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
 * gain
 * The sampler loses 0.5% of the input. With the schematic slices Cp came out at 1.8 Cu and an

@@ -43,6 +43,64 @@ While CLK is high the converter tracks. The falling CLK edge takes the sample an
 
 Bit 1 moves only one side of the CDAC and lifts the common mode from 0.9 to 1.1 V, and bits 2 to 5 move charge between the sides at that level. Slice 1 therefore decides at 0.9 V with ladder window A, and slices 2 to 6 at 1.1 V with window B.
 
+Test mode
+---------
+
+In test mode the tester nulls the offset of every comparator at the common mode that it sees in operation. The tester holds VINP and VINN at 0.9 V, and the test-mode sequencer sar_testseq (rtl/sar_testseq.sv, clocked by CLK) raises CAL. CAL shorts the CDAC top plates through sar_short, makes bit 1 raise one 16 Cu half on each side whatever slice 1 decides, and holds bits 2 to 5 at their reset levels. The top plates then follow the operating common modes, 0.9 V at decision 1 and 1.1 V at decisions 2 to 6, with no differential step, so each slice decides on the sign of its own offset. The sequencer counts the ones of each output bit over 64 conversions, and the tester reads the six counts on the scan port and moves the trim codes until each count crosses 32.
+
+.. list-table:: sar_testseq ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - CLK, the conversion clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - start
+     - in
+     - begins a 64-conversion count, ignored while busy
+   * - dout[5:0]
+     - in
+     - the converter's DOUT
+   * - cal
+     - out
+     - to the converter's CAL pin
+   * - busy, done
+     - out
+     - status
+   * - scan_en
+     - in
+     - shifts the count registers while idle
+   * - scan_out[5:0]
+     - out
+     - one count a lane, lane k for slice k+1, MSB first
+
+Every action of the sequencer happens on a rising CLK edge, and DOUT holds the conversion that ended one edge earlier. Edges are numbered from the edge that samples start.
+
+.. list-table:: sequencer timing
+   :header-rows: 1
+
+   * - Rising CLK edge after start
+     - Action
+   * - 0
+     - start sampled while idle, busy and cal asserted, done cleared, counts cleared
+   * - 1
+     - DOUT of a conversion made before cal, discarded
+   * - 2
+     - DOUT of the first conversion with the top plates shorted, discarded
+   * - 3 to 66
+     - ones of DOUT[5-k] added to count k, 64 conversions
+   * - 66
+     - busy and cal deasserted, done asserted
+   * - with scan_en high, edges 1 to 7 of the scan
+     - after scan edge j, scan_out[k] holds bit 7-j of count k
+
+After every change of the trim codes the tester must wait five hold time constants of the trim gates before it asserts start, so that the hold capacitors have settled through the tap switches. The hold time constant is at most 3.68 ns (ss_cold, slice_hold), and the tester waits 50 ns, five times the 10 ns that the slice is designed to. The tester's search runs along the signed line t = -35 to +35 fine steps, keeps the two codes that bracket the crossing of 32 ones, chooses the one whose count is nearer 32 and breaks a tie toward the smaller correction (gauge/search.py). A table that never crosses, is cut short or cannot be read is an error.
+
 Trim
 ----
 
@@ -50,12 +108,12 @@ The correction of a slice is t = s (4 coarse + fine) fine steps, where s is +1 f
 
 The trim voltages come from one res_high_po string of 108 equal units from VSS to TOP (sar_ladder). The reference loop (sar_ladref) compares tap 64 (SENSE) with VREF and drives TOP through a PMOS pass device from VDD, so every tap is a fixed fraction of VREF at every supply and resistor corner. The tap step is 12.5 mV, window A (slice 1) runs from 0.913 to 1.088 V, window B (slices 2 to 6) from 1.113 to 1.288 V, and TOP sits at 1.350 V. Each window tap carries a 3.2 pF MIM capacitor. The loop's amplifier is a low-threshold NMOS pair biased from a resistor into a diode, so it has no start-up state other than the working one, and its compensation is a 10 pF Miller capacitor from the pass gate to TOP.
 
-Each slice reaches its taps through 64 low-threshold PMOS switches (3 um by 0.35 um) in an n-well on TW, which is tied to TOP, and each trim gate holds its voltage on a 5 by 5 um MIM capacitor. A copy of each calibration device, with source and drain on a node that rises as the tail falls, keeps the trim gate's charge the same in reset and in the decision, so that the decisions do not ripple the taps. After a change of the trim codes the tester must wait five hold time constants, 15 ns, before it counts decisions.
+Each slice reaches its taps through 64 low-threshold PMOS switches (3 um by 0.35 um) in an n-well on TW, which is tied to TOP, and each trim gate holds its voltage on a 5 by 5 um MIM capacitor. A copy of each calibration device, with source and drain on a node that rises as the tail falls, keeps the trim gate's charge the same in reset and in the decision, so that the decisions do not ripple the taps.
 
 Layout
 ------
 
-The slice is drawn by ``layout/sar_slice.py`` (``make layout``, which writes build/gds/sar_slice.gds) and is 50.5 by 114 um. From the VSS rail up it holds the tail, the input pair (16 fingers a side, interdigitated about one centroid, a dummy at each end) with the calibration pairs mirrored about its centre, the latch and reset devices, the ready, bit and trim inverters, and the 64 tap switches in their own well on TW, with the four hold capacitors above them. VDD, VSS and TW run from edge to edge on first metal, and VTP, VTN and CONV on second metal, so that six slices abut. The ladder taps LAD14 to LAD0 are second-metal pins inside the cell, because straps from edge to edge would join window A of slice 1 to window B of slice 2. ``tests/test_layout.py`` reads the built GDS and fails if a LAD shape reaches the cell boundary.
+The slice is drawn by ``layout/sar_slice.py`` (``make layout``, which writes build/gds/sar_slice.gds) and is 46.8 by 111.7 um (5,223 um2). From the VSS rail up it holds the tail, the input pair (eight 0.84 um fingers a side, interdigitated about one centroid, a dummy at each end) with the calibration pairs mirrored about its centre, the latch and reset devices, the ready, bit and trim inverters, and the 64 tap switches in their own well on TW, with the four hold capacitors above them. VDD, VSS and TW run from edge to edge on first metal, and VTP, VTN and CONV on second metal, so that six slices abut. The ladder taps LAD14 to LAD0 are second-metal pins inside the cell, because straps from edge to edge would join window A of slice 1 to window B of slice 2. ``tests/test_layout.py`` reads the built GDS and fails if a LAD shape reaches the cell boundary.
 
 .. figure:: sar_slice.png
 

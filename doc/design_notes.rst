@@ -204,3 +204,13 @@ Hold bench kicked before the decided slices settled
 
 Train bench over its time limit on the extracted slice
    ``signoff sim signoff/sar.toml train`` stopped at its 20-minute limit at tt and ss_cold with the extracted slices, which cost about 30 CPU-min a corner against 17 on the schematic, and the cores were shared. Its limit is now 45 minutes; the runs that gave the goal figures took 17 minutes each.
+
+Test mode and model
+-------------------
+
+Bridges to the sequencer halved the time step
+   With one XSPICE bridge in the whole-converter deck, ngspice lowers the truncation tolerance to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"), and 190 ns of the test-mode deck took 485 CPU-s instead of 200, which would have put the 76-clock run near 81 CPU-min, past its 60-minute limit. The testmode bench sets xtrtol = 30 before the transient, the truncation tolerance that every whole-converter deck uses.
+
+Top plates not exactly equal in test mode
+   In the test-mode run at tt, VTP - VTN at the FIRE edges of slices 3 to 6 holds -0.3 to -0.5 mV, where the plan allowed 0.2 mV. At slice 2's FIRE edge a spike of up to 6.1 mV and shorter than 100 ps comes with the READY1 edge (-0.36 mV 0.1 ns before the edge and +0.29 mV 0.1 ns after), and its value moved with the truncation tolerance. The extracted top-plate parasitic is 139.8 fF on VTP and 142.5 fF on VTN (model bench at tt), and that difference alone leaves the two plates about 0.24 mV apart when bit 1 raises one half on each side. The cause of the rest was not traced. The residue would move a null found in test mode by about as much. No count changed, since the tester's codes in that run sit at least one fine step from each null, and 0.5 mV added to the worst residual offset of 2.15 mV stays within 4.5 mV. It stands in signoff/pending.
+

@@ -50,6 +50,9 @@ ac dec 40 10 1g
 let tg = -v(sense) / v(samp)
 let tdb = db(tg)
 let tph = 180 / pi * cph(tg)
+set wr_singlescale
+set wr_vecnames
+wrdata ladder_loop.dat tdb tph
 meas ac dc_gain_db find tdb at=10
 meas ac unity_gain_hz when tdb=0 fall=1
 meas ac tphase find tph at=unity_gain_hz

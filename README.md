@@ -56,7 +56,7 @@ Two commands set up a fresh machine and run the work:
 | `make convert` | installs the Python packages, runs one conversion record (2 + 16 conversions of a 2.5 MHz sine at -1 dBFS) of the whole converter at typical and prints the codes |
 | `make test` | installs the Python packages, draws the slice, runs the unit tests (`python3 -m pytest tests`), then `signoff run` on every configuration in `signoff/` (signoff/sar.toml for the converter, signoff/sar_slice.toml for the drawn slice) |
 
-`make layout` draws the comparator slice into build/gds/sar_slice.gds (`make test` does it first), `make picture` renders it to doc/sar_slice.png, `make blocks` runs the block benches at every corner, `make crossings` runs the shortest bench of each block and the trim, train and convert benches at ten crossings of the supply, temperature and passive ranges into doc/crossings.rst, `make plots` remakes the plots of the datasheet from fresh runs at tt, and `signoff sim signoff/sar.toml BENCH --corner tt` runs one bench at one corner. The datasheet is doc/datasheet.rst, and signoff/pending lists every figure and part not met or not built yet.
+`make layout` draws the comparator slice into build/gds/sar_slice.gds (`make test` does it first), `make picture` renders it to doc/sar_slice.png, `make blocks` runs the block benches at every corner, `make crossings` runs the shortest bench of each block and the trim, train and convert benches at ten crossings of the supply, temperature and passive ranges into doc/crossings.rst, `make plots` remakes the plots of the datasheet from fresh runs (the model at tt, trim at ss_cold and ff_hot, the reference loop at every corner), and `signoff sim signoff/sar.toml BENCH --corner tt` runs one bench at one corner. The datasheet is doc/datasheet.rst, and signoff/pending lists every figure and part not met or not built yet.
 
 ## Tools
 
@@ -69,15 +69,20 @@ Two commands set up a fresh machine and run the work:
 | matplotlib | the datasheet's plots (`make plots` only) |
 | KLayout (Python module klayout.db) | draws the slice and renders its picture |
 | Magic and netgen | DRC, extraction and LVS of the drawn slice, run by signoff |
+| Icarus Verilog 13 | the sequencer's testbench and reset test, and the sequencer inside ngspice (d_cosim) in the test-mode run |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys | synthesis, place and route and timing of the sequencer on sky130hd |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and sar_core, which wires them |
+| rtl/ | the test-mode sequencer sar_testseq (SystemVerilog) |
+| flow/ | the sequencer's configuration and constraints for the OpenROAD flow |
+| model/ | the behavioural model of the converter |
 | layout/ | the klayout.db script that draws sar_slice, and the script that renders it |
 | benches/ | ngspice decks of the whole converter, the slice command benches and their post-processing, and block benches under benches/blocks |
 | gauge/ | measurement code (waveforms, spectrum, SNDR, power, decision margin) and the tester's trim search |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests, with the inputs they read in tests/cases |
+| tests/ | unit tests, with the inputs they read in tests/cases, the sequencer's testbenches in tests/logic and the planted faults in tests/faults |
 | doc/ | datasheet, design review, design notes, crossings and bench run times |
