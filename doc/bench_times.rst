@@ -1,7 +1,7 @@
 Bench run times
 ===============
 
-Each bench below was timed with ``/usr/bin/time`` around ``signoff sim signoff/sar.toml BENCH --corner CORNER`` on this machine, one core for each ngspice run. The times are user CPU seconds of the whole run, ngspice and post-processing together. The whole-converter decks run at reltol = 1e-4 and trtol = 30 with KLU and a 50 ps maximum step, and the slice benches at reltol = 1e-4 with KLU and a 50 ps step. The first rows are runs of 2026-12-20 on the extracted slice as it is now, with seven other runs on the cores; the rows marked schematic are the earlier runs on the schematic slice.
+Each bench below was timed with ``/usr/bin/time`` around ``signoff sim signoff/sar.toml BENCH --corner CORNER`` on this machine, one core for each ngspice run. The times are user CPU seconds of the whole run, ngspice and post-processing together. The whole-converter decks run at reltol = 1e-4 and trtol = 30 with KLU and a 50 ps maximum step, and the slice benches at reltol = 1e-4 with KLU and a 50 ps step. The convert, offset and train rows are runs of 2026-12-20 on the extracted slice, with seven other runs on the cores. The CDAC row compares the two forms of the array side by side. The model, agreement, testmode, flow and logic rows come from the CI run of 455453a, as each bench printed its own CPU time. The rows marked schematic are the earlier runs on the schematic slice.
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +26,36 @@ Each bench below was timed with ``/usr/bin/time`` around ``signoff sim signoff/s
      - 1745 to 1805 s (17 minutes of wall time)
      - thresholds, gains and trim gains of six slices, then two 12-conversion trains at 40 MS/s
      - 45 min
+   * - convert, CDAC units as separate instances
+     - tt
+     - 545 s against 531 s
+     - the same 18 conversions with the array written as 124 unit instances and with m, run side by side on the same load; the codes are equal
+     - 20 min
+   * - model
+     - tt, ss_cold, ff_hot
+     - 499, 461 and 584 s
+     - CDAC half charges and top-plate .ac, comparator noise (.noise of one finger and one transient decision), a 20-conversion sampler transient with ripple, then two mismatch draws of six slices (offset, trim transfer, count tables, residual bisection) and of every CDAC unit; the model itself takes seconds
+     - 20 min
+   * - agreement
+     - tt
+     - 1,887 s
+     - 66 conversions of the whole converter (about 27 s each), nominal slices at code 0, CDAC and sampler runs, then the model
+     - 60 min
+   * - testmode
+     - tt
+     - 33 CPU-min (2.6 for the slice runs, 30.4 for the converter)
+     - nulls from slice runs, then 76 clocks of the whole converter with the sequencer in d_cosim: 2 + 64 conversions and the scan
+     - 60 min
+   * - flow
+     - none
+     - 251 s (216 s of wall time, 2 threads)
+     - synthesis, floorplan, placement, clock tree, routing, final reports at the slow and fast corners and KLayout DRC of the sequencer
+     - 15 min
+   * - logic
+     - none
+     - about 1 s
+     - the sequencer's testbench and reset test in Icarus
+     - 2 min
    * - convert, schematic
      - tt
      - 284 s
@@ -47,6 +77,8 @@ The extracted slice adds about 1,380 wiring capacitances to each of the six slic
 Whole run
 ---------
 
-``.ci/run`` on a clean clone with an empty HOME (commit 23950d5, the extracted slice in all six positions of every bench of signoff/sar.toml) took 3,530 s of wall time on this machine's 8 cores. ``make test`` used 204 min of user and 1.7 min of system CPU, as the shell's ``times`` reports for its children, which is within the 4 CPU-hours aimed at. During its first 8 minutes four ngspice runs outside CI (two train benches) shared the cores, and one more during the following 25 minutes (block benches of the slice). signoff/sar.toml spent 2,800 s on its rows and 467 s on the planted fault, and signoff/sar_slice.toml 253 s on its trim rows.
+``.ci/run`` on a clean clone with an empty HOME (commit 455453a, with the model, agreement, testmode, logic and flow benches and three planted faults) took 4,556 s of wall time for ``make test`` on this machine's 8 cores, with no other simulation on them. ``make test`` used 351 min of user and 3.1 min of system CPU, as the shell's ``times`` reports for its children, which is 5.9 CPU-hours against the 4 aimed at. signoff/sar.toml spent 3,483 s on its rows and 756 s on the planted faults (the model fault reruns the model bench at three corners, two at a time), and signoff/sar_slice.toml 308 s on its trim rows.
 
-The wall time is over the 30 minutes aimed at. The ripple bench ran for 1,675 s, but signoff started it 1,123 s into the spec stage, after convert, the 24 offset samples and trim: it started the benches in the order of the rows of the locked limits file, not in the order of sar.toml, so listing ripple first did not make it start first. From the start of each run to its last output, in that CI run: convert 666 s at tt and 691 s at ss_cold, power 484 s, timing 294 s at ss_cold, an offset sample 266 to 349 s, trim 350 s at tt, every run sharing the cores with seven others. signoff run does not run the train and slice_hold benches (see signoff/pending), so their cost is not in these figures.
+From the CI run's files, signoff started the benches in the order of the rows of the locked limits file, not in the order of sar.toml: the 24 offset samples and the three convert corners first (the last offset sample ended 19 minutes into the spec stage), then trim, timing, logic, model, flow and power, and only then ripple, agreement and testmode, which ended about 51, 55 and 57 minutes into it. Listing the three 64-conversion benches first in sar.toml therefore did not make them start first. Each of them costs about 32 minutes of one core, since a whole-converter conversion costs about 27 CPU-s on the extracted slice against the 20 aimed at.
+
+The earlier CI run of 23950d5, before the model, the test-mode run and the sequencer, took 3,530 s and 204 min of user CPU.

@@ -3,7 +3,7 @@ gauge-unrolled-sar datasheet
 
 gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130. The input is sampled on the top plates of a binary differential CDAC by a bootstrapped switch. Six identical strong-arm slices then make one decision each, drive their own CDAC bit directly and fire the next slice through their ready output, so no SAR register sits in the conversion loop. Each slice carries a coarse and a fine calibration pair, fed through its own tap switches from one resistor ladder, so the offset of every comparator can be nulled in production test.
 
-Every figure on this page names the bench that made it and says its view. A schematic figure comes from transistor-level ngspice with the kit's models, junction areas and estimated wire loads. An extracted figure comes from the drawn comparator slice, extracted with its wiring capacitance by signoff, with the ladder and its loop on their schematics. The slice is the one drawn block. Every bench of signoff/sar.toml, the whole converter included, simulates the extracted slice in all six positions, and the behavioural model is not written yet.
+Every figure on this page names the bench that made it and says its view. A schematic figure comes from transistor-level ngspice with the kit's models, junction areas and estimated wire loads. An extracted figure comes from the drawn comparator slice, extracted with its wiring capacitance by signoff, with the ladder and its loop on their schematics. The slice is the one drawn block. Every bench of signoff/sar.toml, the whole converter included, simulates the extracted slice in all six positions. A model figure comes from the behavioural model, whose parameters come from block runs on the extracted slice at the same corner.
 
 Pins
 ----
@@ -113,136 +113,278 @@ Each slice reaches its taps through 64 low-threshold PMOS switches (3 um by 0.35
 Layout
 ------
 
-The slice is drawn by ``layout/sar_slice.py`` (``make layout``, which writes build/gds/sar_slice.gds) and is 46.8 by 111.7 um (5,223 um2). From the VSS rail up it holds the tail, the input pair (eight 0.84 um fingers a side, interdigitated about one centroid, a dummy at each end) with the calibration pairs mirrored about its centre, the latch and reset devices, the ready, bit and trim inverters, and the 64 tap switches in their own well on TW, with the four hold capacitors above them. VDD, VSS and TW run from edge to edge on first metal, and VTP, VTN and CONV on second metal, so that six slices abut. The ladder taps LAD14 to LAD0 are second-metal pins inside the cell, because straps from edge to edge would join window A of slice 1 to window B of slice 2. ``tests/test_layout.py`` reads the built GDS and fails if a LAD shape reaches the cell boundary.
+The slice is drawn by ``layout/sar_slice.py`` (``make layout``, which writes build/gds/sar_slice.gds) and is 46.8 by 112.8 um (5,274 um2). From the VSS rail up it holds the tail, the input pair (eight 0.84 um fingers a side, interdigitated about one centroid, a dummy at each end) with the calibration pairs mirrored about its centre, the latch and reset devices, the ready, bit and trim inverters, and the 64 tap switches in their own well on TW, with the four hold capacitors above them. VDD, VSS and TW run from edge to edge on first metal, and VTP, VTN and CONV on second metal, so that six slices abut. The ladder taps LAD14 to LAD0 are second-metal pins inside the cell, because straps from edge to edge would join window A of slice 1 to window B of slice 2. ``tests/test_layout.py`` reads the built GDS and fails if a LAD shape reaches the cell boundary.
 
 .. figure:: sar_slice.png
 
    The drawn slice, rendered from build/gds/sar_slice.gds by ``layout/picture.py`` (``make picture``).
 
+Behavioural model
+-----------------
+
+The behavioural model (``model/``) converts a sampled record as the transistors do, one decision a slice, and serves for the records that are too long for ngspice: the 4096-point spectrum near Nyquist, DNL and INL. The model bench (``benches/model.py``) first runs the blocks at its corner through the same header and netlist as every other bench, with the extracted slice, and takes every parameter from those runs:
+
+- the charge that each CDAC half moves when its driver switches, with the top plates held, and the top-plate capacitance matrix from an .ac run of both plates with the sampler, the short, the six slices and the ladder, which gives the top-plate parasitic Cp and the converter's gain;
+- kT/C of the sampling capacitance;
+- each slice's untrimmed offset and fine step at its own common mode, from a fixed-seed mismatch draw of the six slices, and the tester's search on the model's own count tables, which leaves each slice a residual offset;
+- the comparator noise, an estimate: the input pair's channel noise from a .noise run of one drawn finger biased as during integration, and the pair's gm integrated over the integration window of a transient decision;
+- the sampler's gain, lag and curvature at 19.365 MHz and its supply coupling, from a short transient of the sampler with the 30 mVpp, 3.125 MHz ripple on.
+
+The kit's mismatch is switched on in the bench's own decks at fixed seeds 11 and 12. Each draw covers the six slices and every CDAC unit, which is its own instance in sar_cdac, and the bench prints the drawn offsets and the spread of every CDAC half so that a draw that came out zero is seen. It reports the worst SNDR, DNL and INL over the two draws. DNL and INL come from the histogram of a noiseless ramp, INL against the end-point line.
+
+.. list-table:: model parameters from the model bench in the CI run
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - top-plate parasitic Cp, VTP and VTN
+     - 139.8, 142.5 fF
+     - 143.6, 146.4 fF
+     - 139.0, 141.2 fF
+   * - CDAC gain, and sampler gain
+     - 1.039, 0.995
+     - 1.032, 0.995
+     - 1.050, 0.995
+   * - kT/C noise, rms
+     - 61.7 uV
+     - 50.6 uV
+     - 72.8 uV
+   * - comparator noise estimate at 0.9 V and 1.1 V, rms
+     - 385, 469 uV
+     - 290, 363 uV
+     - 474, 570 uV
+   * - sampler supply coupling, held VTP - VTN per volt of board ripple
+     - -0.00069
+     - -0.00055
+     - -0.00056
+   * - CDAC half spread against nominal, rms, seeds 11 and 12
+     - 0.09%, 0.16%
+     - 0.25%, 0.12%
+     - 0.09%, 0.11%
+
+The model leaves out the comparators' own supply sensitivity (its supply coupling is the sampler's), incomplete CDAC settling, the change of Cp as slices decide, clock jitter, and the trim drift and decision memory of the train bench. The agreement bench runs the whole converter for 2 + 64 conversions at 18.125 MHz and -1 dBFS at tt with the ripple off, then the model with its noise terms off on the same sampled source, with the nominal slices' offsets at trim code 0 and the CDAC and sampler of its own block runs. In that run 11 of the 64 model codes read one code higher than the transistors'; the cause was not traced.
+
 Performance
 -----------
 
-Figures by view. The extracted rows come from ``signoff run signoff/sar.toml`` in CI, which simulates the drawn slice, extracted with its wiring capacitance, in all six positions of every bench, with the ladder, loop and other blocks on their schematics (signoff's own table calls these rows "on the schematic", because the other blocks are not drawn). The trim range of the slice configuration comes from ``signoff run signoff/sar_slice.toml``, also in CI. Offset and trim figures are the worst of six slices. signoff run does not measure the goals (train and hold time constant), so their figures come from ``signoff sim`` runs of those benches.
+The characterization table gives each figure at the three signoff corners: tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The view says what was simulated. "Extracted slice" means the whole converter or the slice bench with the drawn slice, extracted with its wiring capacitance, in all six positions and every other block on its schematic (signoff's own table calls these rows "on the schematic", because the other blocks are not drawn). "Model" means the behavioural model of ``model/``, whose parameters come from block runs that the model bench makes at the same corner on the extracted slice. Every figure comes from the CI run of ``signoff run signoff/sar.toml`` (commit 455453a) unless the bench column names another run. Offset and trim figures are the worst of the six slices, and offset figures also the worst of 8 fixed-seed mismatch samples a corner. A dash marks a corner at which the row does not run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss_cold
+     - ff_hot
      - Limit
      - View
-     - Corner
      - Bench
    * - Largest code error, 2.5 MHz at -1 dBFS
      - 1 LSB
+     - 1 LSB
+     - 1 LSB
      - at most 1 LSB
      - extracted slice
-     - tt, ss_cold, ff_hot
      - convert
    * - Residual offset after the tester search
-     - 2.15 mV (ss_cold)
+     - 1.84 mV
+     - 2.15 mV
+     - 1.68 mV
      - at most 4.5 mV
      - extracted slice
-     - tt, ss_cold, ff_hot, 8 samples each
      - offset
-   * - Untrimmed offset, worst and rms of 144 slice draws
-     - 40.9 mV, 13.8 mV
-     - quoted (sigma budget 12 mV)
+   * - Untrimmed offset, largest (quoted)
+     - 40.3 mV
+     - 39.7 mV
+     - 40.9 mV
+     - none (sigma budget 12 mV)
      - extracted slice
-     - tt, ss_cold, ff_hot, 8 samples each
      - offset
    * - Trim range
-     - 59.4 mV (60.7 at tt, 62.7 at ss_cold)
+     - 60.7 mV
+     - 62.7 mV
+     - 59.4 mV
      - at least 50 mV
      - extracted slice
-     - ff_hot
      - trim
-   * - Fine step
-     - 1.39 to 2.40 mV
+   * - Fine step, smallest and largest
+     - 1.39, 2.02 mV
+     - 1.78, 2.40 mV
+     - 1.59, 1.88 mV
      - 0.8 to 3 mV
      - extracted slice
-     - tt, ss_cold
      - trim
    * - Coarse/fine overlap
      - 4.74 mV
+     - 5.69 mV
+     - 5.48 mV
      - at least 0
      - extracted slice
-     - tt
      - trim
    * - Trim range, slice configuration
-     - 59.4 mV (60.7 at tt, 62.7 at ss_cold)
+     - 60.7 mV
+     - 62.7 mV
+     - 59.4 mV
      - at least 50 mV
      - extracted slice
-     - ff_hot
      - trim in signoff/sar_slice.toml
    * - Phase margin of the reference loop
-     - 68.7 deg (71.0 at tt, 74.3 at ss_cold)
+     - 71.0 deg
+     - 74.3 deg
+     - 68.7 deg
      - at least 60 deg
-     - extracted slice (as load)
-     - ff_hot
+     - schematic loop, extracted slices as load
      - ladder_loop
    * - Last decision to next sampling edge, 40 MS/s
+     - -
      - 5.59 ns
+     - -
      - at least 2 ns
      - extracted slice
-     - ss_cold
      - timing
    * - Last decision to next sampling edge, 50 MS/s
      - 5.60 ns
+     - -
+     - -
      - at least 2 ns (stretch)
      - extracted slice
-     - tt
      - timing50
    * - Spur from 30 mVpp, 3.125 MHz supply ripple
      - -47.9 dBFS
+     - -
+     - -
      - at most -44 dBFS
      - extracted slice
-     - tt
      - ripple
-   * - SNDR, 4.375 MHz at -1 dBFS, 64 points, ripple on
+   * - SNDR of the ripple record, 4.375 MHz, 64 points
      - 37.1 dB
-     -  
+     - -
+     - -
+     - 
      - extracted slice
-     - tt
      - ripple
    * - Power from VDD and VREF, ladder included, 40 MS/s
      - 561 uW
+     - -
+     - -
      - at most 600 uW
      - extracted slice
-     - tt
      - power
-   * - Trim drift in a 40 MS/s train, worst slice
-     - 0.145 mV (0.095 at tt, 0.136 at ff_hot)
-     - at most 0.3 mV (goal)
+   * - SNDR at 19.365 MHz, -1 dBFS, ripple on, after trim, 4096 points
+     - 37.2 dB
+     - 36.7 dB
+     - 37.3 dB
+     - at least 34 dB (stretch 35.5)
+     - model
+     - model
+   * - DNL, largest
+     - 0.20 LSB
+     - 0.16 LSB
+     - 0.12 LSB
+     - quoted
+     - model
+     - model
+   * - INL, largest, end-point line
+     - 0.16 LSB
+     - 0.20 LSB
+     - 0.14 LSB
+     - quoted
+     - model
+     - model
+   * - SNDR at 18.125 MHz, 64 points, transistors and model
+     - 37.0 dB, 37.3 dB
+     - -
+     - -
+     - 
+     - extracted slice and model
+     - agreement
+   * - Agreement of the model with the transistors
+     - 0.25 dB
+     - -
+     - -
+     - within 1.5 dB
+     - extracted slice and model
+     - agreement
+   * - Test-mode lanes off their predicted count
+     - 0
+     - -
+     - -
+     - 0
+     - extracted slice, sequencer RTL in d_cosim
+     - testmode
+   * - Failed checks of the sequencer testbench
+     - 0
+     - -
+     - -
+     - 0
+     - RTL in Icarus
+     - logic
+   * - Sequencer outputs unknown after reset
+     - 0
+     - -
+     - -
+     - 0
+     - RTL in Icarus
+     - logic
+   * - Routing and DRC violations of the sequencer
+     - 0
+     - -
+     - -
+     - 0
+     - routed sequencer, sky130hd
+     - flow
+   * - Worst setup and hold slack of the sequencer, 5% derate
+     - 9.61 ns (slow), 0.18 ns (fast)
+     - -
+     - -
+     - at least 0
+     - routed sequencer, sky130hd slow and fast
+     - flow
+   * - Walden figure of merit, P / (2^ENOB fs)
+     - 238 fJ per step (ENOB 5.88, 561 uW)
+     - -
+     - -
+     - 
+     - transistor power, model ENOB
+     - power and model
+   * - Trim drift in a 40 MS/s train, worst slice (goal)
+     - 0.095 mV
+     - 0.145 mV
+     - 0.136 mV
+     - at most 0.3 mV
      - extracted slice
-     - ss_cold
-     - ``signoff sim signoff/sar.toml train``
-   * - Decision memory in the same train
-     - 0.079 mV (0.020 at tt and at ff_hot)
-     - at most 0.3 mV (goal)
+     - ``signoff sim signoff/sar.toml train`` at 23950d5
+   * - Decision memory in the same train (goal)
+     - 0.020 mV
+     - 0.079 mV
+     - 0.020 mV
+     - at most 0.3 mV
      - extracted slice
-     - ss_cold
-     - ``signoff sim signoff/sar.toml train``
-   * - Hold time constant of the trim gates
-     - 3.68 ns (2.29 at tt, 1.81 at ff_hot)
-     - at most 10 ns (goal)
+     - ``signoff sim signoff/sar.toml train`` at 23950d5
+   * - Hold time constant of the trim gates (goal)
+     - 2.29 ns
+     - 3.68 ns
+     - 1.81 ns
+     - at most 10 ns
      - extracted slice
-     - ss_cold
-     - ``signoff sim signoff/sar.toml slice_hold``
-   * - Ladder and loop current
-     - 18.2 uA
-     - at most 30 uA
-     - schematic
-     - tt (16.2 at ss_cold, 20.8 at ff_hot)
-     - slice_ladder
+     - ``signoff sim signoff/sar.toml slice_hold`` at 23950d5
 
-.. figure:: convert_tt.png
 
-   Codes of the convert record against the ideal 6-bit quantizer, extracted slice at tt, from the CI run of ``signoff run signoff/sar.toml`` (commit 23950d5), plotted by ``doc/plots.py``. The codes spread wider than the ideal quantizer's, one code out near both ends: a gain of 1.030 at tt (see the design notes). ``make plots`` remakes it from a fresh ``signoff sim`` run.
+The Walden figure of merit is computed from the transistor power at tt (power bench) and the ENOB of the model's SNDR at tt, (SNDR - 1.76 dB) / 6.02 dB, stated as such. It is 250 fJ per step with the model's SNDR at ss_cold. The model's SNDR in the table is the worse of two mismatch draws, and the ripple record's SNDR is that of a 64-point record at 4.375 MHz. signoff run does not measure the goals (train and hold time constant), so their figures come from ``signoff sim`` runs of the extracted slice at commit 23950d5; the slice has not changed since.
 
-.. figure:: ripple_tt.png
+.. figure:: model_spectrum.png
 
-   Spectrum of the ripple record, extracted slice at tt, from the same CI run, plotted by ``doc/plots.py``. The ripple falls in bin 5, and the row judges bins 2, 5 and 12.
+   Output spectrum of the model at tt, 4096 points at 19.365 MHz and -1 dBFS with the supply ripple on, after the tester's search, from the model bench (``make plots``, a ``signoff sim signoff/sar.toml model --corner tt`` run of the tree committed as 455453a), plotted by ``doc/plots.py``. View: model.
+
+.. figure:: trim_transfer.png
+
+   Threshold of slice 1 (window A, 0.9 V) and of the other slices (window B, 1.1 V) over the signed trim line at ss_cold and ff_hot, from the trim bench on the extracted slice (``make plots``, ``signoff sim signoff/sar.toml trim`` runs of the tree committed as 455453a). View: extracted slice.
+
+.. figure:: ladder_loop.png
+
+   Gain and phase of the reference loop broken at SENSE, with the six extracted slices' tap switches and wells as load, from the ladder_loop bench at the three corners (``make plots``, runs of the same tree). View: schematic loop, extracted slices as load.
 
 Crossings
 ---------
@@ -252,7 +394,7 @@ Crossings
 Block figures
 -------------
 
-Block benches (``make blocks``). The CDAC and slice benches load their blocks with kit-device estimates of the neighbouring blocks. The rows marked extracted are ``signoff sim signoff/sar.toml BENCH`` runs of the drawn slice as it is now, made on 2026-12-20; every other row is a schematic run. The ladder and loop rows are from runs of the present design. The sampler and CDAC rows were measured before their isolated p-well capacitances were added (sample_track then gave -75.9 dBc of tracking distortion and cdac_settle 0.26 ns for bit 1 at tt), and the CDAC rows before its 18 fF gain capacitors were removed.
+Block benches (``make blocks``). The CDAC and slice benches load their blocks with kit-device estimates of the neighbouring blocks. The rows marked extracted are ``signoff sim signoff/sar.toml BENCH`` runs of the drawn slice as it is now, made on 2026-12-20; every other row is a schematic run. The ladder and loop rows are from runs of the present design. The sampler and CDAC rows were measured before their isolated p-well capacitances were added (sample_track then gave -75.9 dBc of tracking distortion and cdac_settle 0.26 ns for bit 1 at tt), and the CDAC rows before its 18 fF gain capacitors were removed and before its array was written as one instance a unit.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +554,9 @@ Block benches (``make blocks``). The CDAC and slice benches load their blocks wi
      - 30 mV
      - decap_ring
 
-Not yet measured
-----------------
+Budgets not met
+---------------
 
-The test mode (sequencer, tester run on the whole converter) and the behavioural model (SNDR near Nyquist, DNL, INL, agreement with the transistors) are not built yet, so their rows stand open in ``signoff/pending``. The drawn slice's wiring leaves the converter's gain high: 1.030 at tt, 1.021 at ss_cold and 1.038 at ff_hot, by a least-squares fit of code against the sampled input on the records of the CI run of 23950d5 (a one-off script, not a bench of the project), so the CDAC's 3% gain budget is missed at ff_hot (codes one step out near both ends of the convert record) and the slice's input capacitance at 18 to 23 fF against its 6 fF budget. On the extracted slice the decision at the 1.1 V common mode takes 0.89 ns at ss_cold against its 0.7 ns budget, and the untrimmed offset is 13.8 mV rms against a 12 mV sigma budget; the converter's rows are met regardless, and all three stand in ``signoff/pending``. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges.
+Every row of the specification is met, and the following block budgets of the design are not. They stand in ``signoff/pending``.
+
+The drawn slice's wiring leaves the converter's gain high. The model bench's block runs give a CDAC gain of 1.039 at tt, 1.032 at ss_cold and 1.050 at ff_hot, and with the sampler's 0.995 a converter gain of 1.034, 1.027 and 1.044, against the CDAC's 3% budget. A least-squares fit of code against the sampled input on the convert records of the CI run of 23950d5 (a one-off script, not a bench of the project) gave 1.030, 1.021 and 1.038. Codes are one step out near both ends of the convert record, and the convert rows are met at 1 LSB. The slice's input capacitance is 18 to 23 fF against its 6 fF budget. On the extracted slice the decision at the 1.1 V common mode takes 0.89 ns at ss_cold against its 0.7 ns budget, and the untrimmed offset is 13.8 mV rms against a 12 mV sigma budget. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges. In test mode, VTP - VTN at the FIRE edges of slices 3 to 6 holds 0.45 to 0.50 mV against the 0.2 mV that the plan allows (testmode bench), so a null found in test mode can sit that far from the one in operation.

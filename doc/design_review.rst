@@ -43,7 +43,7 @@ Pending keys refer to rows of ``signoff/pending``. Benches are those of ``signof
      - In test mode the switched CDAC side leads and the short must drag the other along, leaving about 8 mV at decision 2 at ss_cold against 0.2 mV allowed.
      - serious
      - In test mode bit 1 raises one half on each side and bits 2 to 5 hold, so no differential step forms and the short needs only 2 kohm.
-     - block bench cdac_cal; pending ``sar:spec:testmode_counts``
+     - block bench cdac_cal; testmode, which prints VTP - VTN at every FIRE edge in test mode (0.45 to 0.50 mV on slices 3 to 6 at tt, pending ``sar_cdac_testmode_residue``)
    * - 7
      - A search that sweeps coarse codes at fine 0 loses nulls between 28 and 35 fine steps, and with counts of only 0 and 64 a pick of the count nearest 32 has no winner.
      - serious
@@ -108,7 +108,7 @@ The landed schematic was then reviewed from its netlists and from runs outside C
      - Each CDAC half was one instance with m, and copies made with m share one mismatch draw, so no run can show unit mismatch.
      - minor
      - Separate unit instances, together with the behavioural model.
-     - pending ``behavioural_model``
+     - model, which prints the drawn spread of every CDAC half (0.09% to 0.25% rms in the CI run of 455453a)
    * - 17
      - A loop bench opened at the amplifier output, its highest-impedance node, takes the pass gate off the amplifier and moves its pole from about 0.3 to 5 MHz, so it reads 19 to 28 degrees more margin than the loop has. That node is no port either.
      - serious

@@ -14,36 +14,40 @@ gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a mul
                      |  ^               ^   (tap-switch wells TW on TOP)
                      |  +- TRIM1[6:0]   +- window A (slice 1) or B (slices 2 to 6)
                      |                     of sar_ladder (VSS to TOP) <- TOP, SENSE -> sar_ladref (VREF)
-                     +- BIT1..BIT6 -> sar_outreg (CKREG) -> DOUT[5:0]
+                     +- BIT1..BIT6 -> sar_outreg (CKREG) -> DOUT[5:0] -> sar_testseq (CAL, scan_out[5:0])
 ```
 
 ## Results
 
-The view says where a figure comes from: the schematic (transistor-level ngspice with the SKY130 models, junction areas and estimated wire loads) or the extracted slice (the drawn comparator slice with its extracted wiring capacitance, fed by the schematic ladder). Every bench of signoff/sar.toml simulates the extracted slice in all six positions, with the other blocks on their schematics. Offset and trim are the worst over six slices, and the offset rows are also the worst over 8 fixed-seed mismatch samples a corner. Every figure comes from the CI run of `signoff run` on the configuration named.
+The view says where a figure comes from: the extracted slice (the drawn comparator slice with its extracted wiring capacitance in all six positions, every other block on its schematic: transistor-level ngspice with the SKY130 models, junction areas and estimated wire loads), the model (the behavioural model of `model/`, whose parameters come from block runs on the extracted slice at the same corner), or the logic (the sequencer's RTL, or its routed netlist). Offset and trim are the worst over six slices, and the offset rows also the worst over 8 fixed-seed mismatch samples a corner. Every figure comes from the CI run of `signoff run` on the configuration named, commit 455453a, unless the last column says otherwise.
 
 | figure | value | limit | view | corner | run and bench |
 |---|---|---|---|---|---|
 | largest code error, 2.5 MHz at -1 dBFS | 1 LSB | at most 1 LSB | extracted slice | tt, ss_cold, ff_hot | signoff/sar.toml, convert |
-| residual offset after the tester search | 2.15 mV | at most 4.5 mV | extracted slice | ss_cold (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
-| untrimmed offset (quoted) | 40.9 mV, rms 13.8 mV | none (sigma budget 12 mV) | extracted slice | ff_hot (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
+| residual offset after the tester search | 2.15 mV | at most 4.5 mV | extracted slice | ss_cold (1.84 at tt, 1.68 at ff_hot) | signoff/sar.toml, offset |
+| untrimmed offset (quoted) | 40.9 mV | none (sigma budget 12 mV) | extracted slice | ff_hot (tt, ss_cold, ff_hot) | signoff/sar.toml, offset |
 | trim range | 59.4 mV | at least 50 mV | extracted slice | ff_hot (60.7 at tt, 62.7 at ss_cold) | signoff/sar.toml, trim |
 | fine step | 1.39 to 2.40 mV | 0.8 to 3 mV | extracted slice | tt, ss_cold | signoff/sar.toml, trim |
 | coarse/fine overlap | 4.74 mV | at least 0 | extracted slice | tt | signoff/sar.toml, trim |
-| trim range, slice configuration | 59.4 mV (60.7 at tt, 62.7 at ss_cold) | at least 50 mV | extracted slice | ff_hot | signoff/sar_slice.toml, trim |
+| trim range, slice configuration | 59.4 mV | at least 50 mV | extracted slice | ff_hot (60.7 at tt, 62.7 at ss_cold) | signoff/sar_slice.toml, trim |
 | DRC errors and LVS of the drawn slice | 0, match | 0, match | layout | | signoff/sar_slice.toml |
 | phase margin of the ladder's reference loop | 68.7 deg | at least 60 deg | schematic loop, extracted slices as load | ff_hot (71.0 at tt, 74.3 at ss_cold) | signoff/sar.toml, ladder_loop |
 | last decision to next sampling edge, 40 MS/s | 5.59 ns | at least 2 ns | extracted slice | ss_cold | signoff/sar.toml, timing |
 | last decision to next sampling edge, 50 MS/s (stretch) | 5.60 ns | at least 2 ns | extracted slice | tt | signoff/sar.toml, timing50 |
 | spur from 30 mVpp supply ripple | -47.9 dBFS | at most -44 dBFS | extracted slice | tt | signoff/sar.toml, ripple |
-| SNDR of the ripple record, 4.375 MHz, 64 points | 37.1 dB | | extracted slice | tt | signoff/sar.toml, ripple |
 | power from VDD and VREF at 40 MS/s | 561 uW | at most 600 uW | extracted slice | tt | signoff/sar.toml, power |
-| trim drift and decision memory in a 40 MS/s train (goals) | 0.145 mV, 0.079 mV | at most 0.3 mV each | extracted slice | ss_cold (drift 0.095 at tt, 0.136 at ff_hot) | `signoff sim signoff/sar.toml train`, outside signoff run |
-| hold time constant of the trim gates (goal) | 3.68 ns | at most 10 ns | extracted slice | ss_cold (2.29 at tt, 1.81 at ff_hot) | `signoff sim ... slice_hold`, outside signoff run |
-| SNDR near Nyquist after trim, model | not built | at least 34 dB | model | all | pending |
-| model against transistors | not built | within 1.5 dB | model | tt | pending |
-| test-mode counts, sequencer, flow | not built | | | tt | pending |
+| SNDR at 19.365 MHz, -1 dBFS, ripple on, after trim, 4096 points | 36.7 dB | at least 34 dB (stretch 35.5) | model | ss_cold (37.2 at tt, 37.3 at ff_hot) | signoff/sar.toml, model |
+| DNL and INL, largest | 0.20, 0.20 LSB | quoted | model | tt, ss_cold | signoff/sar.toml, model |
+| model against transistors, SNDR of 64 points at 18.125 MHz | 0.25 dB (37.0 and 37.3 dB) | within 1.5 dB | extracted slice and model | tt | signoff/sar.toml, agreement |
+| test-mode counts off their prediction, 64 conversions | 0 of 6 | 0 | extracted slice, sequencer RTL in d_cosim | tt | signoff/sar.toml, testmode |
+| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic (RTL in Icarus) | | signoff/sar.toml, logic |
+| sequencer routing and DRC violations | 0 | 0 | logic (routed, sky130hd) | | signoff/sar.toml, flow |
+| sequencer setup and hold slack, 5% derate | 9.61 ns, 0.18 ns | at least 0 | logic (routed, sky130hd) | slow, fast | signoff/sar.toml, flow |
+| Walden figure of merit, P / (2^ENOB fs) | 238 fJ per step | | transistor power, model ENOB | tt | power and model |
+| trim drift and decision memory in a 40 MS/s train (goals) | 0.145 mV, 0.079 mV | at most 0.3 mV each | extracted slice | ss_cold (drift 0.095 at tt, 0.136 at ff_hot) | `signoff sim signoff/sar.toml train` at 23950d5, outside signoff run |
+| hold time constant of the trim gates (goal) | 3.68 ns | at most 10 ns | extracted slice | ss_cold (2.29 at tt, 1.81 at ff_hot) | `signoff sim ... slice_hold` at 23950d5, outside signoff run |
 
-A whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 23950d5, this machine's 8 cores) took 3,530 s of wall time, and `make test` used 204 min of user and 1.7 min of system CPU (3.4 CPU-hours, within the 4 aimed at). signoff/sar.toml ended SIGNOFF OPEN (spec 11 of 19 items passed, the 8 others and the 3 goals on signoff/pending, planted fault caught) and signoff/sar_slice.toml SIGNOFF PASS. During its first 8 minutes four ngspice runs outside CI (two train benches) shared the cores, and one more during the following 25 minutes (block benches of the slice). The wall time is over the 30 minutes aimed at: the ripple bench, 68 conversions of the whole converter with the extracted slices, ran for 1,675 s, and signoff started it only 1,123 s into the spec stage (2,800 s in all), because it starts benches in the order of the locked rows rather than that of sar.toml (doc/bench_times.rst).
+A whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 455453a, this machine's 8 cores, no other simulation on them) took 4,556 s of wall time for `make test`, and used 351 min of user and 3.1 min of system CPU (5.9 CPU-hours). pytest passed 253 tests. signoff/sar.toml ended SIGNOFF OPEN: spec 19 of 19 items passed in 3,483 s, the three planted faults were caught in 756 s, and only the three goals stand open, on signoff/pending as 'tool:' rows because signoff run does not run the benches that measure them. signoff/sar_slice.toml ended SIGNOFF PASS. The wall time is over the 30 minutes aimed at and within CI's 120, and the CPU time is over the 4 CPU-hours aimed at: the three 64-conversion runs (ripple, agreement, testmode) each take about 32 minutes of one core and start only after the offset samples, because signoff starts the benches in the order of the rows of the locked limits file, and the model bench and its planted fault take about 8 CPU-min a corner each (doc/bench_times.rst).
 
 Only the last line of `signoff run` decides sign-off, and only SIGNOFF PASS is signed off. While rows of `signoff/pending` stand, the converter's run ends SIGNOFF OPEN.
 
