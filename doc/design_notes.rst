@@ -226,3 +226,9 @@ Residual offset from the pre-regeneration estimate
 
 One unit fewer too small a fault for the model row
    A CDAC half written with one unit fewer left the model's SNDR above 34 dB wherever it was placed (36.8 dB in bit 1 and 35.3 dB in bit 2 at tt), so it cannot serve as the planted fault of the model row. The planted fault writes bit 3's VREF half on the P side with two units, as a bit-4 half is, and the model bench gives 31.2 to 31.3 dB at the three corners.
+
+Stale flow reports
+   The flow's make reused the reports of an earlier run in the same folder, so a failed step could leave the slack of the run before it. The flow bench now empties its own work folder before it starts, and its slack must agree within 5 ps with the flow's own final totals.
+
+KLayout DRC on four threads
+   The platform's KLayout deck for sky130hd sets four threads, against the one that every run on the shared cores gets. The flow bench writes a copy with one thread into its run folder and passes it to the flow.
