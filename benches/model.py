@@ -170,7 +170,8 @@ def halves_of(charges, vref):
 
 def slice_instances(corner):
     """Six slices on the top plates, in reset, at trim code 0, loaded as in sar_core."""
-    lines = ["* six slices in reset at code 0", f"vconv conv 0 0", "vtrim trim 0 0"]
+    lines = ["* six slices in reset at code 0", "vconv convs 0 0", f"rconv convs conv {corner.rsrc}",
+             "vtrim trims 0 0", f"rtrim trims trim {corner.rsrc}"]
     for k in range(1, 7):
         window = "a" if k == 1 else "b"
         fire = "conv" if k == 1 else f"ready{k - 1}"
@@ -191,10 +192,10 @@ def top_plate_capacitance(corner):
         "", "* sampler open, its inputs at vcm through the source resistance",
         f"vinp inps 0 {corner.vcm}", f"vinn inns 0 {corner.vcm}",
         f"rinp inps inp {corner.rsrc}", f"rinn inns inn {corner.rsrc}",
-        "vtrk trk 0 0",
+        "vtrk trks 0 0", f"rtrk trks trk {corner.rsrc}",
         "xsmp inp inn vtp vtn trk vdd 0 sar_sample",
         "", "* cdac at reset, test-mode short off",
-        "vlow low 0 0", "vcal cal 0 0",
+        "vlow lows 0 0", f"rlow lows low {corner.rsrc}", "vcal cals 0 0", f"rcal cals cal {corner.rsrc}",
         "xdac vtp vtn low low low low low low low low low low cal vref vdd 0 sar_cdac",
         "xsht vtp vtn cal vdd 0 sar_short",
         "", "* top plates biased through 1 Gohm, current injected on one at a time",
@@ -365,7 +366,7 @@ def sampler_lines(corner, frequency, ripple):
         "xclk clk trk conv ckreg vdd 0 sar_clkgen",
         "cconv conv 0 40f", "cckreg ckreg 0 15f",
         "", "* cdac held at reset, test-mode short off",
-        "vlow low 0 0", "vcal cal 0 0",
+        "vlow lows 0 0", f"rlow lows low {corner.rsrc}", "vcal cals 0 0", f"rcal cals cal {corner.rsrc}",
         "xsmp inp inn vtp vtn trk vdd 0 sar_sample",
         "xdac vtp vtn low low low low low low low low low low cal vref vdd 0 sar_cdac",
         "xsht vtp vtn cal vdd 0 sar_short",

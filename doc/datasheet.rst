@@ -99,7 +99,7 @@ Every action of the sequencer happens on a rising CLK edge, and DOUT holds the c
    * - with scan_en high, edges 1 to 7 of the scan
      - after scan edge j, scan_out[k] holds bit 7-j of count k
 
-After every change of the trim codes the tester must wait five hold time constants of the trim gates before it asserts start, so that the hold capacitors have settled through the tap switches. The hold time constant is at most 3.68 ns (ss_cold, slice_hold), and the tester waits 50 ns, five times the 10 ns that the slice is designed to. The tester's search runs along the signed line t = -35 to +35 fine steps, keeps the two codes that bracket the crossing of 32 ones, chooses the one whose count is nearer 32 and breaks a tie toward the smaller correction (gauge/search.py). A table that never crosses, is cut short or cannot be read is an error.
+After every change of the trim codes the tester must wait five hold time constants of the trim gates before it asserts start, so that the hold capacitors have settled through the tap switches. The hold time constant is at most 3.68 ns (ss_cold, extracted slice, a signoff sim run of slice_hold at 23950d5), and the tester waits 50 ns, five times the 10 ns that the slice is designed to. The tester's search runs along the signed line t = -35 to +35 fine steps, keeps the two codes that bracket the crossing of 32 ones, chooses the one whose count is nearer 32 and breaks a tie toward the smaller correction (gauge/search.py). A table that never crosses, is cut short or cannot be read is an error.
 
 Trim
 ----
@@ -132,7 +132,7 @@ The behavioural model (``model/``) converts a sampled record as the transistors 
 
 The kit's mismatch is switched on in the bench's own decks at fixed seeds 11 and 12. Each draw covers the six slices and every CDAC unit, which is its own instance in sar_cdac, and the bench prints the drawn offsets and the spread of every CDAC half so that a draw that came out zero is seen. It reports the worst SNDR, DNL and INL over the two draws. DNL and INL come from the histogram of a noiseless ramp, INL against the end-point line.
 
-.. list-table:: model parameters from the model bench in the CI run
+.. list-table:: model parameters from the model bench in the CI run of 455453a (extracted slice)
    :header-rows: 1
 
    * - Parameter

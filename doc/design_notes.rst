@@ -209,23 +209,23 @@ Test mode and model
 -------------------
 
 Bridges to the sequencer halved the time step
-   With one XSPICE bridge in the whole-converter deck, ngspice lowers the truncation tolerance to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"), and 190 ns of the test-mode deck took 485 CPU-s instead of 200, which would have put the 76-clock run near 81 CPU-min, past its 60-minute limit. The testmode bench sets xtrtol = 30 before the transient, the truncation tolerance that every whole-converter deck uses.
+   With one XSPICE bridge in the whole-converter deck, ngspice lowers the truncation tolerance to 1 for the whole run ("Reducing trtol to 1 for xspice 'A' devices"), and 190 ns of the test-mode deck took 485 CPU-s instead of 200 in trial runs of that deck at tt, which would have put the 76-clock run near 81 CPU-min, past its 60-minute limit. The testmode bench sets xtrtol = 30 before the transient, the truncation tolerance that every whole-converter deck uses.
 
 Top plates not exactly equal in test mode
-   In the test-mode run at tt, VTP - VTN at the FIRE edges of slices 3 to 6 reaches 0.45 to 0.50 mV in magnitude, where the plan allowed 0.2 mV. At slice 2's FIRE edge a spike of up to 6.1 mV and shorter than 100 ps comes with the READY1 edge (-0.36 mV 0.1 ns before the edge and +0.29 mV 0.1 ns after), and its value moved with the truncation tolerance. The extracted top-plate parasitic is 139.8 fF on VTP and 142.5 fF on VTN (model bench at tt), and that difference alone leaves the two plates about 0.24 mV apart when bit 1 raises one half on each side. The cause of the rest was not traced. The residue would move a null found in test mode by about as much. No count changed, since the tester's codes in that run sit at least one fine step from each null, and 0.5 mV added to the worst residual offset of 2.15 mV stays within 4.5 mV. It stands in signoff/pending.
+   In the testmode bench at tt (CI run of 455453a, extracted slice), VTP - VTN at the FIRE edges of slices 3 to 6 reaches 0.45 to 0.50 mV in magnitude, where the plan allowed 0.2 mV. At slice 2's FIRE edge a spike of up to 6.1 mV and shorter than 100 ps comes with the READY1 edge (-0.36 mV 0.1 ns before the edge and +0.29 mV 0.1 ns after, in a trial run of the same deck), and its value moved with the truncation tolerance in those trials. The extracted top-plate parasitic is 139.8 fF on VTP and 142.5 fF on VTN (model bench at tt), and that difference alone leaves the two plates about 0.24 mV apart when bit 1 raises one half on each side. The cause of the rest was not traced. The residue would move a null found in test mode by about as much. No count changed, since the tester's codes in that run sit at least one fine step from each null, and 0.5 mV added to the worst residual offset of 2.15 mV stays within 4.5 mV. It stands in signoff/pending.
 
 
 Comparator noise from .noise at the reset operating point
-   With CONV held high the slice's operating point has the input pair in triode at 2.7 uA and 8 mV across it, and a .noise run there gave 14 mV at the input, which says nothing about a decision. The model bench now takes the channel noise of the input pair from a .noise run of one drawn finger biased as during integration (source on the discharged tail, drain halfway to the pre-regeneration point), which gives an excess noise factor of 1.28 to 1.44, and integrates the pair's gm over the integration window of a transient decision. The input-referred noise is then 4 k T gamma over the integral of gm, an estimate, 0.39 mV at the 0.9 V common mode and 0.47 mV at 1.1 V at tt.
+   With CONV held high the slice's operating point has the input pair in triode at 2.7 uA and 8 mV across it, and a .noise run there (a trial of the model bench at tt, extracted slice) gave 14 mV at the input, which says nothing about a decision. The model bench now takes the channel noise of the input pair from a .noise run of one drawn finger biased as during integration (source on the discharged tail, drain halfway to the pre-regeneration point), which gives an excess noise factor of 1.28 to 1.44, and integrates the pair's gm over the integration window of a transient decision. The input-referred noise is then 4 k T gamma over the integral of gm, an estimate, 0.39 mV at the 0.9 V common mode and 0.47 mV at 1.1 V at tt (model bench in the CI run of 455453a, extracted slice).
 
 Mismatch seed ignored
-   The model bench's first draws came out the same for every seed, because ngspice keeps the first seed option that it reads and the header sets seed = 1. The seed option now goes before the header, and MC_MM_SWITCH = 1 after it, since ngspice keeps the last definition of a parameter.
+   The model bench's first draws, in trial runs at tt, came out the same for every seed, because ngspice keeps the first seed option that it reads and the header sets seed = 1. The seed option now goes before the header, and MC_MM_SWITCH = 1 after it, since ngspice keeps the last definition of a parameter.
 
 Residual offset from the pre-regeneration estimate
-   In a mismatch draw the model bench's first residual offsets, read from the pre-regeneration differential at the chosen code, missed the real decisions by up to 16 mV. The residual is now a four-step bisection on decisions over +/-3.2 mV (0.4 mV resolution), checked against the count table's sign, which also brought the bench at ff_hot from 648 to 565 CPU-s.
+   In a mismatch draw of a trial run of the model bench, the first residual offsets, read from the pre-regeneration differential at the chosen code, missed the real decisions by up to 16 mV. The residual is now a four-step bisection on decisions over +/-3.2 mV (0.4 mV resolution), checked against the count table's sign, which also brought the bench at ff_hot from 648 to 565 CPU-s in those trial runs.
 
 One unit fewer too small a fault for the model row
-   A CDAC half written with one unit fewer left the model's SNDR above 34 dB wherever it was placed (36.8 dB in bit 1 and 35.3 dB in bit 2 at tt), so it cannot serve as the planted fault of the model row. The planted fault writes bit 3's VREF half on the P side with two units, as a bit-4 half is, and the model bench gives 31.2 to 31.3 dB at the three corners.
+   A CDAC half written with one unit fewer left the model's SNDR above 34 dB wherever it was placed (36.8 dB in bit 1 and 35.3 dB in bit 2, the model with the parameters of a tt run of the model bench), so it cannot serve as the planted fault of the model row. The planted fault writes bit 3's VREF half on the P side with two units, as a bit-4 half is, and the model bench on the patched copy gives 31.2 to 31.3 dB at the three corners (faults stage of the CI run of 455453a).
 
 Stale flow reports
    The flow's make reused the reports of an earlier run in the same folder, so a failed step could leave the slack of the run before it. The flow bench now empties its own work folder before it starts, and its slack must agree within 5 ps with the flow's own final totals.

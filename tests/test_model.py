@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.model import fit_sampler, halves_of, input_pair, parasitics, worst_figures
-from benches.slicebench import BenchError
+import benches.model
+from benches.model import excess_noise_factors, fit_sampler, halves_of, input_pair, parasitics, worst_figures
+from benches.slicebench import BenchError, Corner, Lane
 from model import HALVES, UNITS, Cdac, Converter, ModelError, Sampler, Slices, printed_values
 from model.converter import BOLTZMANN
 from gauge.quantizer import ideal_code
@@ -227,3 +228,42 @@ def test_netlist_without_the_pair_fails(tmp_path):
     netlist.write_text(".subckt sar_slice VTP VTN VSS\nX3 xn VTN tail VSS sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
     with pytest.raises(BenchError):
         input_pair(netlist)
+
+
+# channel noise of the input pair
+
+NOISE_CORNER = Corner(header=Path("header.spice"), netlist=Path("cells.spice"), folder=None, vdd=1.8, vref=0.8,
+                      vcm=0.9, rsrc=50, rpkg=0.5, lpkg=2e-9)
+NOISE_LANES = [Lane("a", "A", 0.9), Lane("b", "B", 1.1)]
+
+
+def noise_log(gamma_a, gamma_b, gm=4e-4, temperature=27.0):
+    kt = BOLTZMANN * (temperature + 273.15)
+    return (f"gm_a = {gm:.6e}\ngm_b = {2 * gm:.6e}\n"
+            f"drain_noise_a = {4 * kt * gamma_a * gm:.6e}\ndrain_noise_b = {4 * kt * gamma_b * 2 * gm:.6e}\n")
+
+
+@pytest.mark.parametrize("gamma_a, gamma_b", [(1.3, 2.6), (2.6, 1.3)])
+def test_excess_noise_factor_of_each_lane(monkeypatch, gamma_a, gamma_b):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(benches.model, "simulate", lambda corner, name, text: noise_log(gamma_a, gamma_b))
+    found = excess_noise_factors(NOISE_CORNER, NOISE_LANES)
+    assert found["a"] == pytest.approx(gamma_a, rel=1e-4)
+    assert found["b"] == pytest.approx(gamma_b, rel=1e-4)
+
+
+def test_excess_noise_factor_follows_the_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setattr(benches.model, "simulate", lambda corner, name, text: noise_log(1.3, 1.3, temperature=27.0))
+    assert excess_noise_factors(NOISE_CORNER, NOISE_LANES)["a"] == pytest.approx(1.3 * 300.15 / 233.15, rel=1e-4)
+
+
+@pytest.mark.parametrize("text", [noise_log(1.3, 1.4).replace("drain_noise_b", "drain_b"),
+                                  noise_log(1.3, 1.4).replace("gm_a = ", "gm_a = x"),
+                                  noise_log(1.3, 1.4).replace("gm_a = 4", "gm_a = -4"),
+                                  ""])
+def test_missing_or_garbled_noise_run_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(benches.model, "simulate", lambda corner, name, run: text)
+    with pytest.raises((BenchError, ModelError)):
+        excess_noise_factors(NOISE_CORNER, NOISE_LANES)
