@@ -1,4 +1,6 @@
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
 CONFIG := signoff/sar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
@@ -16,18 +18,18 @@ build/.setup: requirements.txt
 	mkdir -p build && touch $@
 
 tools:
-	@for tool in $(SIGNOFF) ngspice iverilog vvp yosys openroad; do \
+	@for tool in $(SIGNOFF) ngspice klayout magic netgen iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
 # one conversion record at typical, codes printed
-convert: setup tools
+convert: setup tools layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt | tee build/convert.tt.log
-	@grep -h '^codes' build/signoff/sar.sim.convert/spec/convert/tt/*.log
+	@grep -h '^codes\|^gain' build/signoff/sar.sim.convert/spec/convert/tt/*.log
 
 # drawn slice, build/gds/sar_slice.gds
 .PHONY: layout picture
-layout:
+layout: setup
 	$(PYTHON) layout/sar_slice.py
 
 # doc/sar_slice.png from the built GDS
@@ -49,7 +51,8 @@ test: pytest signoff
 blocks: setup tools
 	mkdir -p build/blocks
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner | tee build/blocks/$$bench.$$corner.log; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner | tee build/blocks/$$bench.$$corner.log \
+	    || echo "$$bench $$corner failed" | tee -a build/blocks/failures.log; \
 	done; done
 
 # each block's shortest bench, trim, train and convert once at every crossing, outside CI

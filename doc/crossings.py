@@ -53,8 +53,8 @@ def document(command, date, corners, log_text, table_text, missing, benches=()):
         "",
         "The locked corners put slow process at low supply and cold, and fast process at high supply and hot."
         " The crossings below are the other ends of the specification's supply (1.62 to 1.98 V), temperature"
-        " (-40 to 85 C) and passive ranges. They are run outside CI on the schematic, and every figure is kept,"
-        " failures too.",
+        " (-40 to 85 C) and passive ranges. They are run outside CI, on the extracted slice with every other"
+        " block on its schematic, and every figure is kept, failures too.",
         "",
         f"This file is written by ``doc/crossings.py`` from the run ``{command}`` of {date}.",
         "",

@@ -129,3 +129,18 @@ The landed schematic was then reviewed from its netlists and from runs outside C
      - minor
      - The benches aim at 4 CPU-hours for a whole run, and the long whole-converter benches are listed first so that they start first.
      - doc/bench_times.rst
+
+Third round
+-----------
+
+The built design, with every row met in CI and the slice drawn and extracted, was reviewed from its netlists, benches and documents, and from runs outside CI on the extracted slice: DC inputs near both ends of the range, the trim at five more crossings, and the ladder, its loop and six slices at trimmed codes with the ripple on. Findings 21 to 31 come from those runs and readings, 32 to 37 from a reading of the revised plan by a reviewer who had no part in it. No limit of the specification was eased. The last column names the bench or test that now covers each finding, or says that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
