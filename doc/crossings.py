@@ -6,20 +6,33 @@ from pathlib import Path
 FIGURES = re.compile(r"^(?P<bench>[\w.]+) (?P<corner>[\w.]+): (?P<figures>.+)$")
 PAIR = re.compile(r"([\w.]+)=(\S+?)(?:,|$)")
 CELL_EDGE = re.compile(r"(?<!\\)\|")
+FIRST_PAIR = re.compile(r"^[\w.]+=\S")
+FAILURE = re.compile(r"^[A-Za-z][\w.]* [^=]*[A-Za-z]")
 
 
 def printed_figures(log_text):
     """Every 'bench corner: name=value, ...' line, keyed by (bench, corner)."""
-    found = {}
+    return read_log(log_text)[0]
+
+
+def read_log(log_text):
+    """Figures and failures: a 'bench corner: name=value, ...' line gives figures, and a
+    'bench corner: words' line is signoff's own account of a run that gave none."""
+    found, failed = {}, {}
     for line in log_text.splitlines():
         match = FIGURES.match(line.strip())
         if not match or "=" not in match["figures"]:
             continue
-        pairs = PAIR.findall(match["figures"].replace(", ", ","))
-        if not pairs:
+        text = match["figures"]
+        key = match["bench"], match["corner"]
+        if FAILURE.match(text):
+            failed[key] = text
+            continue
+        pairs = PAIR.findall(text.replace(", ", ","))
+        if not pairs or not FIRST_PAIR.match(text):
             raise ValueError(f"unreadable figures line: {line.strip()}")
-        found[match["bench"], match["corner"]] = pairs
-    return found
+        found[key] = pairs
+    return found, failed
 
 
 def row_table(markdown):
@@ -44,7 +57,7 @@ def list_table(rows, indent="   "):
 
 
 def document(command, date, corners, log_text, table_text, missing, benches=()):
-    figures = printed_figures(log_text)
+    figures, failed = read_log(log_text)
     if not figures:
         raise ValueError("the log holds no figures")
     lines = [
@@ -75,6 +88,11 @@ def document(command, date, corners, log_text, table_text, missing, benches=()):
         lines.append(f"``{bench}`` at {corner}")
         lines.append(f"   {text}")
         lines.append("")
+    if failed:
+        lines += ["Runs that failed", "----------------", ""]
+        for (bench, corner), text in sorted(failed.items()):
+            lines += [f"``{bench}`` at {corner}", f"   {text}", ""]
+    missing = [key for key in missing if key not in failed]
     if missing:
         lines += ["Runs that printed nothing", "-------------------------", ""]
         lines += [f"* ``{bench}`` at {corner}" for bench, corner in missing]

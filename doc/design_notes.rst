@@ -412,3 +412,17 @@ Train histories on one time grid without breakpoints
 
 Register bench ended before the register edge
    Once CKREG rose 2.23 ns after CLK at ss_cold, the last bits of clkgen_register rose after the end of its 28 ns run, and the bench stopped on a missing edge. The bench now centres the bits on the measured CKREG edge and runs for 31 ns.
+
+Equal mismatch draws in the slice fixture and the converter
+-----------------------------------------------------------
+
+The kit draws mismatch per instance in netlist order. The six slices are therefore the first instances of sar_core and of the slice fixture, so that a converter deck whose first instance is sar_core draws for each slice what the fixture drew with the same seed. A converter deck must then place the output buffers of board.inc after the converter. benches/draws.py holds the seeded header, the trim search of one draw and a probe that echoes the threshold shift drawn for each side of every slice's input pair. For seed 11 at tt the probe gave equal values in the fixture and in the converter for all six slices (signoff sim of a trial ripple bench, build/trimmed/ripple2_tt, schematic cells with the extracted slice).
+
+Test-mode signs do not show the draw
+   In that trial the search chose t = -5, -11, 4, -4, 11 and -1 for slices 1 to 6, with residuals of 1.445, 1.602, -0.977, 1.445, -0.195 and 0.195 mV. In six test-mode conversions of the converter at these codes (CAL high, inputs at vcm, no ripple, 5 ns tracking), slices 2 and 3 decided against the fixture's decision at zero input, and slice 1 alternated from one conversion to the next, although the draws were equal. The test-mode decision thus departs from the static threshold by more than 1.6 mV, about one fine step, so a sign check after a search cannot show whether the draws agree. The drawn input pairs are compared instead.
+
+Ripple record at the searched codes too long for its budget
+   The trial bench ran the search, the test-mode conversions and the 4 + 64 conversions with the ripple in one command. On the shared machine a conversion took more than 40 CPU-s. The first run at tt ended at the 60-minute limit, and the second was stopped after about 47 minutes to free the cores for a whole CI run, both before the record was written, so the ripple row has no figure at trimmed codes yet and the deck at code 0 remains the ripple bench.
+
+Threshold ripple in the model
+   The model bench takes each slice's threshold ripple from an .ac of the ladder and its loop from the board supply at 3.125 MHz, read on each slice's coarse and fine gate differentials at its chosen code, times the slice's trim gains there. The gains come from one coarse step and four fine steps around the slice's threshold, on the pre-regeneration differential. Each threshold then moves as a sinusoid at the ripple frequency with the measured phase. At tt (signoff sim of model, build/trimmed/model_tt) the searched codes of seeds 11 and 12 gave 0.004 to 0.071 mVpp, and the model's SNDR stayed at 37.25 dB. The extra deck costs about 55 s a draw.

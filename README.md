@@ -1,6 +1,6 @@
 # gauge-unrolled-sar
 
-gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a multi-channel receiver SoC, where it digitizes a frequency-multiplexed baseband beside the digital demodulator. Six strong-arm comparator slices each make one decision a conversion and drive their own CDAC bit, and each slice's ready signal fires the next, so no SAR register sits in the loop. Every slice has coarse and fine calibration pairs fed from one shared resistor ladder, which a reference loop holds at fixed fractions of VREF. In the production test mode the CDAC top plates are shorted so that a tester can null the offset of every comparator at the common mode it sees in operation.
+gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a multi-channel receiver SoC, where it digitizes a frequency-multiplexed baseband beside the digital demodulator. Six strong-arm comparator slices each make one decision a conversion and drive their own CDAC bit, and each slice's ready signal fires the next, so no SAR register sits in the loop. The output register captures the ready signals at a deadline, and a conversion whose last decision comes too late takes the late slice's threshold code, within 1 LSB of the true code. Every slice has coarse and fine calibration pairs fed from one shared resistor ladder, which a reference loop holds at fixed fractions of VREF. In the production test mode the CDAC top plates are shorted so that a tester can null the offset of every comparator at the common mode it sees in operation.
 
 ```
             rsrc                                                    VREF -- package -- 0.8 V reference
@@ -8,13 +8,13 @@ gauge-unrolled-sar is a 6-bit, 40 MS/s loop-unrolled SAR ADC on SKY130 for a mul
               +-- bootstrapped  --          | sar_cdac  |     |    drivers on VREF
  VINN --/\/\--+   CMOS switches      VTN ---+-----------+ sar_short (CAL)   ^ SWP, SWN[5:1]
                   (TRK)                     |                              |
- CLK --/\/\-- sar_clkgen -- TRK, CONV, CKREG|                              |
+ CLK --/\/\-- sar_clkgen -- TRK, CONV, CKREG, EARLY, DEADLINE               |
                                             v                              |
             CONV -> slice 1 -READY-> slice 2 -> ... -> slice 6 ------------+
                      |  ^               ^   (tap-switch wells TW on TOP)
                      |  +- TRIM1[6:0]   +- window A (slice 1) or B (slices 2 to 6)
                      |                     of sar_ladder (VSS to TOP) <- TOP, SENSE -> sar_ladref (VREF)
-                     +- BIT1..BIT6 -> sar_outreg (CKREG) -> DOUT[5:0] -> sar_testseq (CAL, scan_out[5:0])
+                     +- BIT1..BIT6, READY1..READY6 -> sar_outreg (late slice's threshold code) -> DOUT[5:0] -> sar_testseq
 ```
 
 ## Results
