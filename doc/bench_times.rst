@@ -129,3 +129,13 @@ Whole run
 From the CI run's files, signoff started the benches in the order of the rows of the locked limits file, not in the order of sar.toml: the 24 offset samples and the three convert corners first (the last offset sample ended 19 minutes into the spec stage), then trim, timing, logic, model, flow and power, and only then ripple, agreement and testmode, which ended about 51, 55 and 57 minutes into it. Listing the three 64-conversion benches first in sar.toml therefore did not make them start first. Each of them costs about 32 minutes of one core, since a whole-converter conversion costs about 27 CPU-s on the extracted slice against the 20 aimed at.
 
 The earlier CI run of 23950d5, before the model, the test-mode run and the sequencer, took 3,530 s and 204 min of user CPU.
+
+New benches and the deadline logic
+----------------------------------
+
+The late bench took 667 s at tt, 648 to 718 s at ss_cold and 773 s at ff_hot (its own printed CPU, signoff sim on the working tree with other runs on the cores), against the 2 CPU-min planned. ladder_wake and ladder_ripple take about 50 and 55 CPU-s a corner. The deadline logic (twelve more kit flip-flops and gates, and the long-channel EARLY and DEADLINE stages) makes a whole-converter conversion about 22% dearer: convert at tt took 839 user seconds with the cells of a40b81f and 1,020 with the present cells, run side by side on the same load of about ten runs on eight cores, where each run is about 1.8 times slower than on a machine with one run a core.
+
+Whole run of f78b474
+--------------------
+
+A whole ``.ci/run`` of f78b474 was started on a clean clone with an empty HOME, while five other simulations shared the eight cores. The three convert corners ran out of their 20 minutes, and the testmode bench stopped at once on a call that the cheaper slice searches had changed (mended in the next commit, with the agreement bench, which had the same call). The run was stopped after 37 minutes, when the 24 offset samples had finished (the worst residual 2.38 mV) and ripple, trim, timing, timing50 and power were still running, so it gives no whole-run CPU or wall time. The bench limits were then raised to 40 minutes for the whole-converter benches of 18 conversions and 90 minutes for those of 64, to leave room for a loaded machine. From the per-bench figures above, a whole run is estimated at about 8 CPU-hours (the 5.9 of 455453a, plus about 1.5 for the train at three corners, 0.6 for the late bench and 0.5 for the dearer conversions, less about 0.5 saved in the slice searches), against the 3 planned. Scaled from the 76 minutes of 455453a, that is about 100 minutes on eight cores, inside CI's 120 with little margin, and it would not fit on two (signoff/pending: ci_cpu_budget).

@@ -196,7 +196,7 @@ Each slice's threshold also moves with the supply ripple on its trim gates: the 
 Performance
 -----------
 
-The characterization table gives each figure at the three signoff corners: tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The view says what was simulated. "Extracted slice" means the whole converter or the slice bench with the drawn slice, extracted with its wiring capacitance, in all six positions and every other block on its schematic (signoff's own table calls these rows "on the schematic", because the other blocks are not drawn). "Model" means the behavioural model of ``model/``, whose parameters come from block runs that the model bench makes at the same corner on the extracted slice. Every figure comes from the CI run of ``signoff run signoff/sar.toml`` (commit 455453a) unless the bench column names another run. Offset and trim figures are the worst of the six slices, and offset figures also the worst of 8 fixed-seed mismatch samples a corner. A dash marks a corner at which the row does not run.
+The characterization table gives each figure at the three signoff corners: tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). "Extracted slice" means the whole converter or the slice bench with the drawn slice, extracted with its wiring capacitance, in all six positions and every other block on its schematic (signoff's own table calls these rows "on the schematic", because the other blocks are not drawn). "Model" means the behavioural model of ``model/``, whose parameters come from block runs that the model bench makes at the same corner on the extracted slice. No whole CI run of the present cells has completed: unless the bench column names another run, each figure comes from a ``signoff sim signoff/sar.toml BENCH`` run on the working tree of 2026-12-21, with the cells committed with this page. Offset and trim figures are the worst of the six slices, and offset figures also the worst of the fixed-seed mismatch samples. A dash marks a corner at which the row does not run.
 
 .. list-table::
    :header-rows: 1
@@ -210,196 +210,181 @@ The characterization table gives each figure at the three signoff corners: tt, s
      - Bench
    * - Largest code error, 2.5 MHz at -1 dBFS
      - 1 LSB
-     - 1 LSB
-     - 1 LSB
+     - not run
+     - not run
      - at most 1 LSB
      - extracted slice
      - convert
+   * - Converter gain, least-squares fit of code against input
+     - 1.030
+     - not run
+     - not run
+     - within 1.5% of 1 (plan)
+     - extracted slice
+     - convert
    * - Residual offset after the tester search
-     - 1.84 mV
-     - 2.15 mV
-     - 1.68 mV
+     - 1.91 mV
+     - 2.38 mV
+     - 1.76 mV (2 of 8 samples)
      - at most 4.5 mV
      - extracted slice
-     - offset
+     - offset, CI run of f78b474 (stopped before ff_hot ended)
    * - Untrimmed offset, largest (quoted)
-     - 40.3 mV
-     - 39.7 mV
-     - 40.9 mV
+     - 38.2 mV
+     - 37.4 mV
+     - 29.6 mV (2 of 8 samples)
      - none (sigma budget 12 mV)
      - extracted slice
-     - offset
+     - offset, CI run of f78b474
    * - Trim range
      - 60.7 mV
-     - 62.7 mV
+     - 62.8 mV
      - 59.4 mV
      - at least 50 mV
      - extracted slice
-     - trim
+     - trim on a copy with the present slice and the earlier reference loop
    * - Fine step, smallest and largest
-     - 1.39, 2.02 mV
-     - 1.78, 2.40 mV
-     - 1.59, 1.88 mV
+     - 1.65, 2.02 mV
+     - 1.77, 2.39 mV
+     - 1.58, 1.88 mV
      - 0.8 to 3 mV
      - extracted slice
-     - trim
+     - the same runs
    * - Coarse/fine overlap
-     - 4.74 mV
-     - 5.69 mV
      - 5.48 mV
+     - 5.66 mV
+     - 5.46 mV
      - at least 0
      - extracted slice
-     - trim
-   * - Trim range, slice configuration
-     - 60.7 mV
-     - 62.7 mV
-     - 59.4 mV
-     - at least 50 mV
-     - extracted slice
-     - trim in signoff/sar_slice.toml
+     - the same runs
    * - Phase margin of the reference loop
-     - 71.0 deg
-     - 74.3 deg
-     - 68.7 deg
+     - 77.7 deg
+     - 79.0 deg
+     - 76.9 deg
      - at least 60 deg
      - schematic loop, extracted slices as load
      - ladder_loop
+   * - Threshold ripple of a slice at full code, 30 mVpp at 3.125 MHz
+     - 0.33 mVpp
+     - 0.33 mVpp
+     - 0.40 mVpp
+     - at most 1 mVpp (project row)
+     - schematic loop, extracted slices
+     - ladder_ripple
+   * - Wake of the ladder from a 10 us VDD ramp to 1 mV
+     - 24.2 us
+     - 33.7 us
+     - 18.2 us
+     - at most 50 us (project row)
+     - schematic loop, extracted slices as load
+     - ladder_wake
    * - Last decision to next sampling edge, 40 MS/s
      - -
-     - 5.59 ns
+     - 4.60 ns
      - -
      - at least 2 ns
      - extracted slice
      - timing
    * - Last decision to next sampling edge, 50 MS/s
-     - 5.60 ns
+     - 5.44 ns
      - -
      - -
      - at least 2 ns (stretch)
      - extracted slice
      - timing50
-   * - Spur from 30 mVpp, 3.125 MHz supply ripple
-     - -47.9 dBFS
+   * - Largest code error of a decision swept through its threshold
+     - 0 LSB
+     - 1 LSB
+     - 1 LSB
+     - at most 1 LSB (project row)
+     - extracted slice
+     - late
+   * - Spur from 30 mVpp, 3.125 MHz supply ripple, every slice at code 0
+     - -47.2 dBFS
      - -
      - -
      - at most -44 dBFS
      - extracted slice
-     - ripple
-   * - SNDR of the ripple record, 4.375 MHz, 64 points
-     - 37.1 dB
-     - -
-     - -
-     - 
-     - extracted slice
-     - ripple
+     - ripple, a run made during the reference-loop change
    * - Power from VDD and VREF, ladder included, 40 MS/s
-     - 561 uW
+     - not run
      - -
      - -
      - at most 600 uW
      - extracted slice
      - power
    * - SNDR at 19.365 MHz, -1 dBFS, ripple on, after trim, 4096 points
-     - 37.2 dB
-     - 36.7 dB
      - 37.3 dB
+     - 36.7 dB
+     - 37.4 dB
      - at least 34 dB (stretch 35.5)
      - model
-     - model
+     - model (ss_cold and ff_hot before the threshold-ripple term)
    * - DNL, largest
-     - 0.20 LSB
-     - 0.16 LSB
-     - 0.12 LSB
+     - 0.10 LSB
+     - 0.18 LSB
+     - 0.09 LSB
      - quoted
      - model
-     - model
+     - model (the same runs)
    * - INL, largest, end-point line
-     - 0.16 LSB
-     - 0.20 LSB
-     - 0.14 LSB
+     - 0.12 LSB
+     - 0.18 LSB
+     - 0.10 LSB
      - quoted
      - model
-     - model
-   * - SNDR at 18.125 MHz, 64 points, transistors and model
-     - 37.0 dB, 37.3 dB
-     - -
-     - -
-     - 
-     - extracted slice and model
-     - agreement
-   * - Agreement of the model with the transistors
-     - 0.25 dB
+     - model (the same runs)
+   * - Agreement of the model with the transistors, 64 points at 18.125 MHz
+     - not run
      - -
      - -
      - within 1.5 dB
      - extracted slice and model
      - agreement
    * - Test-mode lanes off their predicted count
-     - 0
+     - not run
      - -
      - -
      - 0
      - extracted slice, sequencer RTL in d_cosim
      - testmode
-   * - Failed checks of the sequencer testbench
-     - 0
+   * - Failed checks of the sequencer testbench, outputs unknown after reset
+     - 0, 0
      - -
      - -
-     - 0
+     - 0, 0
      - RTL in Icarus
-     - logic
-   * - Sequencer outputs unknown after reset
-     - 0
+     - logic, CI run of 455453a (the sequencer is unchanged)
+   * - Routing and DRC violations, setup and hold slack of the sequencer, 5% derate
+     - 0, 9.61 ns (slow), 0.18 ns (fast)
      - -
      - -
-     - 0
-     - RTL in Icarus
-     - logic
-   * - Routing and DRC violations of the sequencer
-     - 0
-     - -
-     - -
-     - 0
-     - routed sequencer, sky130hd
-     - flow
-   * - Worst setup and hold slack of the sequencer, 5% derate
-     - 9.61 ns (slow), 0.18 ns (fast)
-     - -
-     - -
-     - at least 0
+     - 0, at least 0
      - routed sequencer, sky130hd slow and fast
-     - flow
-   * - Walden figure of merit, P / (2^ENOB fs)
-     - 238 fJ per step (ENOB 5.88, 561 uW)
+     - flow, CI run of 455453a
+   * - Trim drift in a 40 MS/s train, worst slice
+     - 0.091 mV
+     - not run
+     - 0.085 mV
+     - at most 0.3 mV (plan)
+     - extracted slice
+     - train, outside signoff run
+   * - Decision memory in the same train
+     - 0.018 mV
+     - not run
+     - 0.019 mV
+     - at most 0.3 mV (plan)
+     - extracted slice
+     - train, outside signoff run
+   * - Hold time constant of the trim gates, worst of the ten crossings
+     - 4.11 ns (sf, 1.62 V, -40 C)
      - -
      - -
-     - 
-     - transistor power, model ENOB
-     - power and model
-   * - Trim drift in a 40 MS/s train, worst slice (goal)
-     - 0.095 mV
-     - 0.145 mV
-     - 0.136 mV
-     - at most 0.3 mV
+     - at most 10 ns (project row)
      - extracted slice
-     - ``signoff sim signoff/sar.toml train`` at 23950d5
-   * - Decision memory in the same train (goal)
-     - 0.020 mV
-     - 0.079 mV
-     - 0.020 mV
-     - at most 0.3 mV
-     - extracted slice
-     - ``signoff sim signoff/sar.toml train`` at 23950d5
-   * - Hold time constant of the trim gates (goal)
-     - 2.29 ns
-     - 3.68 ns
-     - 1.81 ns
-     - at most 10 ns
-     - extracted slice
-     - ``signoff sim signoff/sar.toml slice_hold`` at 23950d5
+     - slice_hold in make crossings
 
-
-The Walden figure of merit is computed from the transistor power at tt (power bench) and the ENOB of the model's SNDR at tt, (SNDR - 1.76 dB) / 6.02 dB, stated as such. It is 250 fJ per step with the model's SNDR at ss_cold. The model's SNDR in the table is the worse of two mismatch draws, and the ripple record's SNDR is that of a 64-point record at 4.375 MHz. signoff run does not measure the goals (train and hold time constant), so their figures come from ``signoff sim`` runs of the extracted slice at commit 23950d5; the slice has not changed since.
+The trim figures come from two nominal slices, one a window, with every fine code at coarse 0 and 7, every coarse code at fine 0 and the overlap of each coarse code with the next, not from every code of every slice. The model's SNDR is the worse of two mismatch draws. The train's figures come from the train bench with the train shortened to six conversions, run by signoff sim at ff_hot and ss_cold and, at tt, by the bench's own commands with signoff's environment.
 
 .. figure:: model_spectrum.png
 
@@ -558,6 +543,12 @@ Power by block at tt comes from one trial run of the power bench (561.0 uW in al
 Budgets not met
 ---------------
 
-Every row of the specification is met, and the following block budgets of the design are not. They stand in ``signoff/pending``.
+The following budgets of the plan are not met, and the following parts are not built. Each stands in ``signoff/pending`` with its figure.
 
-The drawn slice's wiring leaves the converter's gain high. The model bench's block runs give a CDAC gain of 1.039 at tt, 1.032 at ss_cold and 1.050 at ff_hot, and with the sampler's 0.995 a converter gain of 1.034, 1.027 and 1.044, against the CDAC's 3% budget. A least-squares fit of code against the sampled input on the convert records of the CI run of 23950d5 (a one-off script, not a bench of the project) gave 1.030, 1.021 and 1.038. Codes are one step out near both ends of the convert record, and the convert rows are met at 1 LSB. The slice's input capacitance is 18 to 23 fF against its 6 fF budget. On the extracted slice the decision at the 1.1 V common mode takes 0.89 ns at ss_cold against its 0.7 ns budget, and the untrimmed offset is 13.8 mV rms against a 12 mV sigma budget. The sampler's gate oxide is not yet within VDD everywhere: the boosted network exceeds VDD by 5 to 9 mV at the start of tracking, and the sampler's clock nodes by 31 to 83 mV on their own edges. In test mode, VTP - VTN at the FIRE edges of slices 3 to 6 holds 0.45 to 0.50 mV against the 0.2 mV that the plan allows (testmode bench), so a null found in test mode can sit that far from the one in operation.
+- The converter's gain is 1.030 at tt by the fit of convert, and 1.023 to 1.046 over the corners by cdac_settle with the sampler, against 1.5%. The unit capacitor must grow about 1.75 times, which breaks the power row unless the slice's input and clocked wiring is redrawn first (design notes, the unit capacitor table). The CDAC's top-plate route has no wire estimate yet.
+- The slice's input capacitance (18.0 to 23.6 fF against 6 fF), its decision at the 1.1 V common mode at ss_cold (0.89 ns against 0.7 ns) and its untrimmed offset sigma (13.8 mV against 12 mV) are over their budgets.
+- Bit-2 settling is 0.40 ns at ss_cold and 0.44 ns at ss_hot against 0.4 ns, the short reaches 2.23 kohm at two crossings against 2 kohm, and the ladder's smallest fine step is 1.44 mV at sf, 1.62 V, -40 C against 1.5 mV.
+- The sampler's gate oxide exceeds VDD by 5 to 9 mV at track entry, and its clock nodes by up to 83 mV on their own edges.
+- In test mode the top plates differ by up to 0.5 mV at the FIRE edges, and a trial with equal draws showed test-mode decisions more than one fine step from the static thresholds.
+- sar_core holds about 1,450 MOSFETs against 1,200, and the arbiter failure rate of the late-decision register is not characterized.
+- The ripple row is judged with every slice at code 0, test mode does not yet run with a 5 ns tracking phase, the train is measured outside CI, the power by block comes from a trial run, and a whole CI run exceeds its CPU budget.

@@ -93,12 +93,12 @@ The landed schematic was then reviewed from its netlists and from runs outside C
      - With slices 1 and 2 at full codes at ss_cold, the window taps sagged up to 16 mV over eight conversions, window A closed by about 6%, and the fine-gate differential of slice 1 moved 7.6 mV (about 0.5 mV at the input). The slice benches start from an operating point and see none of it.
      - serious
      - A MIM capacitor on every window tap, hold capacitors sized against the kick, and a train bench fired in the converter's order.
-     - train (project rows train_drift and train_memory) at tt, ss_cold and ff_hot in signoff run
+     - train at tt, ss_cold and ff_hot (signoff sim, outside signoff run; signoff/pending: train_in_ci)
    * - 14
      - With exactly 0 V at the input at ss_cold the codes alternated 32, 31, 32, 31, so each decision left a memory for the next.
      - serious
      - As 13.
-     - train (project row train_memory) in signoff run
+     - train (signoff sim, outside signoff run)
    * - 15
      - The sampler and the CDAC drivers left out their p-well to deep n-well junctions (about 17 fF a side in the sampler).
      - minor
@@ -118,7 +118,7 @@ The landed schematic was then reviewed from its netlists and from runs outside C
      - Low-threshold PMOS tap switches with their well on VDD are cut off at the low taps of window A (0.35 to 3.4 Mohm for 1 um at ss, 1.98 V and -40 C), so the hold node settles in microseconds, rectifies the kick, and a 12-conversion train shows only part of the drift.
      - serious
      - The switches' well is TW, tied to the string top, and the windows, switch sizes and hold capacitors are chosen for a hold time constant of at most 10 ns at the worst tap, corner and crossing. The train runs at least five time constants, and the tester waits five after each code change.
-     - slice_hold (project row hold_tau) at tt, ss_cold and ff_hot in signoff run and at the ten crossings (make crossings); train in signoff run
+     - slice_hold (project row hold_tau) at tt, ss_cold and ff_hot in signoff run and at the ten crossings (make crossings); train outside signoff run
    * - 19
      - LAD straps running from edge to edge would join window A of slice 1 to window B of slice 2 where the slices abut, and no trim would remain. Nothing checks the join, since sar_core is not drawn.
      - serious
@@ -187,8 +187,8 @@ The built design, with every row met in CI and the slice drawn and extracted, wa
    * - 29
      - The train and slice_hold goals were never measured in CI, since signoff runs only the benches that rows name.
      - minor
-     - Project rows train_drift, train_memory and hold_tau in signoff/sar.toml, with the goals kept on their figures.
-     - train and slice_hold at tt, ss_cold and ff_hot in signoff run
+     - Project row hold_tau in signoff/sar.toml, with the goal kept on its figure. The train's rows wait for a cheaper train, because at about 30 CPU-min a corner and starting after every locked row it would end a whole run near CI's limit.
+     - slice_hold at tt, ss_cold and ff_hot in signoff run; train outside it (signoff/pending: train_in_ci)
    * - 30
      - make convert failed on a fresh clone, because it ran signoff on the drawn slice before the layout was built, and its pipe into tee hid the failure.
      - minor
