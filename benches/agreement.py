@@ -6,7 +6,7 @@ from pathlib import Path
 
 from benches.model import (cdac_of, corner_temperature, cpu_seconds, half_charges, halves_of, mean_parasitics,
                            measure_sampler, print_cdac, top_plate_capacitance)
-from benches.offset import lanes_of, session_of, untrimmed_offsets
+from benches.offset import lanes_of, untrimmed_offsets
 from benches.slicebench import BenchError, Corner, simulate
 from gauge.spectrum import sndr_db
 from gauge.waveform import WaveformError, column, conversions, read_wrdata, sample
@@ -87,8 +87,7 @@ def main():
     transistors = sndr_db(codes, SIGNAL_BIN)
 
     # blocks at code 0, mismatch off, as the converter runs
-    with session_of(corner, lanes, "agreement_slices", "untrimmed offsets of the nominal slices") as session:
-        untrimmed = untrimmed_offsets(session, corner, lanes)
+    untrimmed = untrimmed_offsets(corner, lanes)
     charges = half_charges(corner, "nominal")
     parasitic = mean_parasitics(top_plate_capacitance(corner), halves_of(charges, corner.vref))
     cdac = cdac_of(corner, charges, parasitic)

@@ -1,19 +1,19 @@
-import cmath
+import dataclasses
 import math
 import os
+import re
 import resource
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-from benches.draws import draw_corner, input_pair, trimmed_draw
-from benches.offset import CONVERSIONS, REPEAT_TOLERANCE_MV, bisected, lanes_of
+from benches.offset import (CONVERSIONS, REPEAT_TOLERANCE_MV, bisected, count_tables, lanes_of, transfer_ends,
+                            untrimmed_offsets)
 from benches.slicebench import (DECISION_STEP_PS, OPTIONS, STOP_NS, TAPS, TRIM_BITS, BenchError, Corner, Lane,
-                                bisection, deck, ladder_lines, set_code, simulate)
-from benches.trim_ripple import (ac_control, code_gain_control, code_gains, gate_phasors, save_line,
-                                 threshold_waves)
-from gauge.search import T_MAX, T_MIN
+                                bisection, deck, ladder_lines, saves, set_code, simulate)
+from gauge.search import T_MAX, T_MIN, TrimSearchError, search
 from gauge.spectrum import sndr_db
 from gauge.waveform import WaveformError, column, crossings, read_wrdata, sample
 from model import HALVES, SWITCHING, Cdac, Converter, ModelError, Sampler, Slices, printed_values
@@ -52,17 +52,35 @@ PAIR_FINGER = "sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 NOISE_HZ = 1e9
 
 
-def residuals(session, corner, lanes, chosen, tables):
+def draw_header(corner, seed):
+    """The corner's header with the kit's mismatch on and a fixed seed.
+
+    ngspice keeps the first seed option it reads and the last definition of a parameter, so the
+    seed goes before the header and MC_MM_SWITCH after it."""
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    path = corner.folder / f"header_seed{seed}.spice"
+    path.write_text(f"* mismatch draw, seed {seed}\n.option seed={seed}\n.include {corner.header}\n"
+                    ".param MC_MM_SWITCH=1\n")
+    return path
+
+
+def draw_corner(corner, seed):
+    return dataclasses.replace(corner, header=draw_header(corner, seed), folder=corner.folder / f"seed{seed}")
+
+
+def residuals(corner, lanes, chosen, tables):
     """Residual offset of every slice at its chosen code, by bisection on decisions.
 
-    It must agree in sign with the decision that the count table holds at that code."""
-    control = []
+    It must agree in sign with the decision that the count table holds at that code, which
+    also shows that this run drew the same mismatch."""
+    control = [saves(lanes)]
     for lane in lanes:
         code = chosen[lane.name]
         control += set_code(corner, lane, code.sign, code.coarse, code.fine)
     control += bisection(corner, lanes, -RESIDUAL_LIMIT, RESIDUAL_LIMIT, RESIDUAL_STEPS, "residual", STOP_NS,
                          DECISION_STEP_PS)
-    residual = bisected(session.run(control), lanes, "residual", -RESIDUAL_LIMIT, RESIDUAL_LIMIT)
+    output = simulate(corner, "residual", deck(corner, "residual offset", lanes, control, OPTIONS))
+    residual = bisected(output, lanes, "residual", RESIDUAL_LIMIT)
     for lane in lanes:
         n = lane.name
         ones = tables[n][chosen[n].t] == CONVERSIONS
@@ -70,18 +88,6 @@ def residuals(session, corner, lanes, chosen, tables):
             raise BenchError(f"slice {n}: residual {residual[n]:.3f} mV disagrees with the count table at "
                              f"t = {chosen[n].t}")
     return residual
-
-
-def threshold_ripple(corner, lanes, chosen, residual):
-    """Threshold phasor of each slice at its chosen code per volt of board ripple: the .ac of
-    the ladder and its loop to each slice's trim gates, times the slice's trim gains there."""
-    codes = {lane.name: (chosen[lane.name].sign, chosen[lane.name].coarse, chosen[lane.name].fine) for lane in lanes}
-    control = (ac_control(corner, lanes, RIPPLE_HZ, codes, gates=True) + [save_line(lanes)]
-               + code_gain_control(corner, lanes, codes, residual))
-    output = simulate(corner, "threshold_ripple", deck(corner, "threshold ripple at the chosen codes", lanes,
-                                                        control, OPTIONS))
-    gains = code_gains(output, lanes, codes, residual)
-    return gains, threshold_waves(gains, gate_phasors(output, lanes))
 
 
 def supplies(corner, ripple=False):
@@ -228,6 +234,26 @@ def parasitics(matrix, halves):
     return matrix[0, 0] - own["p"], matrix[1, 1] - own["n"], cross
 
 
+def input_pair(netlist):
+    """Device paths of the input pair's fingers in sar_slice, by side, from the netlist."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+sar_slice\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise BenchError(f"{netlist} holds no sar_slice")
+    fingers = {"p": [], "n": []}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX" or not words[5].startswith("sky130_fd_pr__nfet"):
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
+        for side, inner in (("p", "xp"), ("n", "xn")):
+            if gate == f"vt{side}" and {drain, source} == {inner, "tail"}:
+                fingers[side].append(f"{words[0].lower()}.m{words[5].lower()}")
+    if not fingers["p"] or len(fingers["p"]) != len(fingers["n"]):
+        raise BenchError(f"input pair of sar_slice not found in {netlist}: {fingers}")
+    return fingers
+
+
 def excess_noise_factors(corner, lanes):
     """gamma of the input pair, from a .noise run of one finger at each lane's common mode.
 
@@ -337,7 +363,7 @@ def sampler_lines(corner, frequency, ripple):
         f"vclk clks 0 pulse(0 {corner.vdd} {PERIOD_NS / 2}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n "
         f"{PERIOD_NS}n)",
         f"rclk clks clk {corner.rsrc}",
-        "xclk clk trk conv ckreg deadline early vdd 0 sar_clkgen",
+        "xclk clk trk conv ckreg vdd 0 sar_clkgen",
         "cconv conv 0 40f", "cckreg ckreg 0 15f",
         "", "* cdac held at reset, test-mode short off",
         "vlow lows 0 0", f"rlow lows low {corner.rsrc}", "vcal cals 0 0", f"rcal cals cal {corner.rsrc}",
@@ -479,14 +505,18 @@ def main():
     results, recorded = [], []
     for seed in SEEDS:
         drawn = draw_corner(corner, seed)
-        draw = trimmed_draw(drawn, lanes, seed, residuals)
-        untrimmed, ends, chosen, residual = draw.untrimmed, draw.ends, draw.chosen, draw.residual
-        gains, waves = threshold_ripple(drawn, lanes, chosen, residual)
+        untrimmed = untrimmed_offsets(drawn, lanes)
+        ends = transfer_ends(drawn, lanes, untrimmed)
+        tables = count_tables(drawn, lanes, untrimmed, ends)
+        try:
+            chosen = {lane.name: search(tables[lane.name]) for lane in lanes}
+        except TrimSearchError as error:
+            raise BenchError(f"seed {seed}: tester search: {error}") from None
+        residual = residuals(drawn, lanes, chosen, tables)
         cdac = cdac_of(drawn, half_charges(drawn, f"seed{seed}"), parasitic)
 
-        slices = Slices(tuple(residual[lane.name] * 1e-3 for lane in lanes), slice_noise,
-                        tuple(waves[lane.name] for lane in lanes))
-        converter = Converter(cdac, slices, sampler, temperature)
+        converter = Converter(cdac, Slices(tuple(residual[lane.name] * 1e-3 for lane in lanes), slice_noise),
+                              sampler, temperature)
         codes = sine_record(converter, rng=np.random.default_rng(NOISE_SEED))
         figure = sndr_db(codes, SIGNAL_BIN)
         dnl, inl = linearity_figures(converter)
@@ -500,9 +530,6 @@ def main():
             print(f"seed{seed}_step_{n}_mv = {(ends[n, T_MAX] - ends[n, T_MIN]) / (T_MAX - T_MIN):.4f}")
             print(f"seed{seed}_t_{n} = {chosen[n].t}")
             print(f"seed{seed}_residual_{n}_mv = {residual[n]:.3f}")
-            print(f"seed{seed}_trim_gain_{n} = {gains[n][0]:.4f} coarse, {gains[n][1]:.4f} fine")
-            print(f"seed{seed}_threshold_ripple_{n}_mvpp = {RIPPLE_VPP * abs(waves[n]) * 1e3:.4f}")
-            print(f"seed{seed}_threshold_ripple_{n}_deg = {math.degrees(cmath.phase(waves[n])):.1f}")
         print_cdac(f"seed{seed}", cdac, nominal_cdac)
         print(f"seed{seed}_ktc_uv = {converter.ktc_rms() * 1e6:.1f}")
         print(f"seed{seed}_sndr_db = {figure:.3f}")

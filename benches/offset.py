@@ -1,29 +1,22 @@
 import sys
 
-from benches.slicebench import (DECISION_STEP_PS, PRE_STOP_NS, SESSION_OPTIONS, STEP_PS, STOP_NS, BenchError, Corner,
-                                Lane, Session, bisection, bit_of, decide, decision, deck, own_bound, pre_regeneration,
-                                records, saves, set_code, set_input, threshold)
+from benches.slicebench import (DECISION_STEP_PS, OPTIONS, PRE_STOP_NS, STEP_PS, STOP_NS, BenchError, Corner, Lane,
+                                bisection, bit_of, decide, decision, deck, pre_regeneration, records, saves, set_code,
+                                set_input, simulate, threshold)
 from gauge.search import T_MAX, T_MIN, TrimSearchError, canonical_code, search
 
 SLICES = 6
 CONVERSIONS = 64
 UNTRIMMED_LIMIT = 0.1
 UNTRIMMED_STEPS = 10
+RESIDUAL_LIMIT = 0.02
+RESIDUAL_STEPS = 9
 REPEAT_TOLERANCE_MV = 0.3
-
-# the repeated decision at zero input gives the residual's sign, and the search leaves at most
-# about one fine step (3 mV) of residual, so six steps over 5 mV reach the 0.08 mV that nine
-# steps over +/-20 mV did
-RESIDUAL_LIMIT = 0.005
-RESIDUAL_STEPS = 6
 
 GUESS_MV = 2.0
 SPREAD_MV = 4.0
-
-# the trim line predicts the null within a code or two, so the decisions that set the count
-# table start on the pair of codes around it and walk two codes at a time
-WINDOW = 2
-WALKS = 8
+WINDOW = 4
+WALKS = 6
 
 # a decision near the null regenerates slowly: on the extracted slice at ss_cold the latch's
 # time constant near its trip point is about 0.34 ns, and a decision 0.2 mV from the null
@@ -55,38 +48,29 @@ def predicted_crossing(thresholds):
 
 
 def window_at(crossing):
-    """WINDOW codes ending at a crossing, kept on the trim line."""
-    low = min(max(crossing - WINDOW + 1, T_MIN), T_MAX + 1 - WINDOW)
+    """WINDOW codes around a crossing, kept on the trim line."""
+    low = min(max(crossing - WINDOW // 2, T_MIN), T_MAX + 1 - WINDOW)
     return list(range(low, low + WINDOW))
 
 
-def next_window(decided, move):
-    """The codes just below or above those decided so far, kept on the trim line."""
-    if move < 0:
-        end = min(decided)
-        return list(range(max(end - WINDOW, T_MIN), end))
-    end = max(decided)
-    return list(range(end + 1, min(end + WINDOW, T_MAX) + 1))
+def next_window(codes, move):
+    """The window one step down or up the line, sharing its end code with the last one, so a
+    null between two windows is bracketed by the next."""
+    return window_at(codes[0] + WINDOW // 2 + move * (WINDOW - 1))
 
 
-def add_decisions(corner, lane, rows, codes, decided):
-    """Counts of 64 or 0 from the decisions at zero input on a window of codes."""
+def count_table(corner, lane, rows, codes):
+    """Counts from decisions at zero input on a window of codes, ones below it and none above.
+
+    Returns the table, or -1 or +1 when the window misses the crossing and must move down or up."""
+    decided = {}
     for t in codes:
         try:
             row = rows[f"t{t}", lane.name]
         except KeyError:
             raise BenchError(f"slice {lane.name}: no decision at t = {t}") from None
         decided[t] = CONVERSIONS * bit_of(row, corner, f"slice {lane.name} at t = {t}")
-
-
-def count_table(decided):
-    """Counts from the codes decided so far, which must be a run without gaps, ones below it and
-    none above.
-
-    Returns the table, or -1 or +1 when the run misses the crossing and must grow down or up."""
-    first, last = min(decided), max(decided)
-    if sorted(decided) != list(range(first, last + 1)):
-        raise BenchError(f"the decided codes {sorted(decided)} leave a gap")
+    first, last = codes[0], codes[-1]
     if decided[first] == 0 and first > T_MIN:
         return -1
     if decided[last] == CONVERSIONS and last < T_MAX:
@@ -96,23 +80,19 @@ def count_table(decided):
     return table
 
 
-def session_of(corner, lanes, name, title):
-    """One ngspice process for every search on this netlist and draw."""
-    return Session(corner, name, deck(corner, title, lanes, [saves(lanes, internal=True)], SESSION_OPTIONS))
-
-
-def untrimmed_offsets(session, corner, lanes):
-    control = []
+def untrimmed_offsets(corner, lanes):
+    control = [saves(lanes)]
     for lane in lanes:
         control += set_code(corner, lane, 0, 0, 0)
     control += bisection(corner, lanes, -UNTRIMMED_LIMIT, UNTRIMMED_LIMIT, UNTRIMMED_STEPS, "untrimmed",
                          STOP_NS, DECISION_STEP_PS)
-    return bisected(session.run(control), lanes, "untrimmed", -UNTRIMMED_LIMIT, UNTRIMMED_LIMIT)
+    output = simulate(corner, "offset_untrimmed", deck(corner, "untrimmed offset", lanes, control, OPTIONS))
+    return bisected(output, lanes, "untrimmed", UNTRIMMED_LIMIT)
 
 
-def transfer_ends(session, corner, lanes, untrimmed):
+def transfer_ends(corner, lanes, untrimmed):
     """Thresholds at both ends of the trim line from the pre-regeneration differential."""
-    control = []
+    control = [saves(lanes, internal=True)]
     centres = {}
     for t in (T_MIN, T_MAX):
         for lane in lanes:
@@ -124,7 +104,7 @@ def transfer_ends(session, corner, lanes, untrimmed):
             control += decide(PRE_STOP_NS, STEP_PS)
             for lane in lanes:
                 control += pre_regeneration(corner, lane, f"t{t}_{side}")
-    output = session.run(control)
+    output = simulate(corner, "offset_transfer", deck(corner, "trim transfer ends", lanes, control, OPTIONS))
 
     rows = records(output, "pre")
     ends = {}
@@ -139,72 +119,60 @@ def transfer_ends(session, corner, lanes, untrimmed):
     return ends
 
 
-def window_decisions(session, corner, lanes, windows):
-    """Decisions at zero input, every lane stepping through its own window at once. A lane whose
-    window is shorter repeats its last code."""
-    control = []
+def window_decisions(corner, lanes, windows):
+    """Decisions at zero input, every lane stepping through its own window at once."""
+    control = [saves(lanes)]
     for lane in lanes:
         control += set_input(lane, 0.0)
-    for index in range(max(len(codes) for codes in windows.values())):
-        stepping = [lane for lane in lanes if lane.name in windows]
-        for lane in stepping:
-            codes = windows[lane.name]
-            control += set_code(corner, lane, *canonical_code(codes[min(index, len(codes) - 1)]))
+    for index in range(WINDOW):
+        for lane in lanes:
+            control += set_code(corner, lane, *canonical_code(windows[lane.name][index]))
         control += decide(DECISION_STOP_NS, DECISION_STEP_PS)
-        for lane in stepping:
-            codes = windows[lane.name]
-            control += decision(lane, f"t{codes[min(index, len(codes) - 1)]}")
-    return records(session.run(control), "decision")
+        for lane in lanes:
+            control += decision(lane, f"t{windows[lane.name][index]}")
+    output = simulate(corner, "offset_window", deck(corner, "decisions around the predicted null", lanes, control,
+                                                    OPTIONS))
+    return records(output, "decision")
 
 
-def count_tables(session, corner, lanes, untrimmed, ends):
-    windows, decided = {}, {lane.name: {} for lane in lanes}
+def count_tables(corner, lanes, untrimmed, ends):
+    windows = {}
     for lane in lanes:
         line = predicted_thresholds(untrimmed[lane.name], ends[lane.name, T_MIN], ends[lane.name, T_MAX])
         windows[lane.name] = window_at(predicted_crossing(line))
     tables = {}
     for walk in range(WALKS):
-        rows = window_decisions(session, corner, lanes, windows)
+        rows = window_decisions(corner, lanes, windows)
         moves = {}
         for lane in lanes:
-            if lane.name not in windows:
-                continue
-            add_decisions(corner, lane, rows, windows[lane.name], decided[lane.name])
-            found = count_table(decided[lane.name])
+            found = count_table(corner, lane, rows, windows[lane.name])
             if isinstance(found, dict):
                 tables[lane.name] = found
             else:
                 moves[lane.name] = found
         if not moves:
             return tables
-        windows = {name: next_window(decided[name], move) for name, move in moves.items()}
+        for name, move in moves.items():
+            tables.pop(name, None)
+            windows[name] = next_window(windows[name], move)
     raise BenchError(f"slices {', '.join(sorted(moves))}: no crossing found in {WALKS} windows")
 
 
-def residuals(session, corner, lanes, chosen, tables):
-    """Each slice at its chosen code: a decision at zero input, then a bisection on the side of
-    the null that it gives."""
-    control = []
+def residuals(corner, lanes, chosen, tables):
+    """The same netlist and seed, each slice at its chosen code."""
+    control = [saves(lanes)]
     for lane in lanes:
         control += set_code(corner, lane, chosen[lane.name].sign, chosen[lane.name].coarse, chosen[lane.name].fine)
         control += set_input(lane, 0.0)
     control += decide(DECISION_STOP_NS, DECISION_STEP_PS)
     for lane in lanes:
         control += decision(lane, "repeat")
-    rows = records(session.run(control), "decision")
+    control += bisection(corner, lanes, -RESIDUAL_LIMIT, RESIDUAL_LIMIT, RESIDUAL_STEPS, "residual",
+                         STOP_NS, DECISION_STEP_PS)
+    output = simulate(corner, "offset_residual", deck(corner, "residual offset", lanes, control, OPTIONS))
 
-    low, high = {}, {}
-    for lane in lanes:
-        try:
-            row = rows["repeat", lane.name]
-        except KeyError:
-            raise BenchError(f"slice {lane.name}: no repeated decision") from None
-        # a one at zero input puts the threshold below zero
-        ones = bit_of(row, corner, f"slice {lane.name} repeat")
-        low[lane.name], high[lane.name] = (-RESIDUAL_LIMIT, 0.0) if ones else (0.0, RESIDUAL_LIMIT)
-    control = bisection(corner, lanes, low, high, RESIDUAL_STEPS, "residual", STOP_NS, DECISION_STEP_PS)
-    residual = bisected(session.run(control), lanes, "residual", low, high)
-    check_repeat(corner, lanes, chosen, tables, rows, residual)
+    residual = bisected(output, lanes, "residual", RESIDUAL_LIMIT)
+    check_repeat(corner, lanes, chosen, tables, records(output, "decision"), residual)
     return residual
 
 
@@ -226,37 +194,31 @@ def check_repeat(corner, lanes, chosen, tables, rows, residual):
                              f"with {residual[lane.name]:.3f} mV of residual offset")
 
 
-def bisected(output, lanes, tag, low, high):
-    """Midpoint of each lane's last bracket in mV. A bracket left at an end of the span other
-    than zero means the threshold lies outside it."""
+def bisected(output, lanes, tag, limit):
     rows = records(output, "bisection")
     found = {}
     for lane in lanes:
         try:
-            last_low, last_high = rows[tag, lane.name]
+            low, high = rows[tag, lane.name]
         except KeyError:
             raise BenchError(f"slice {lane.name}: no {tag} bisection result") from None
-        start_low, start_high = own_bound(low, lane), own_bound(high, lane)
-        margin = (start_high - start_low) * 1e-3
-        if (start_low and last_low <= start_low + margin) or (start_high and last_high >= start_high - margin):
-            raise BenchError(f"slice {lane.name}: {tag} offset outside {start_low * 1e3:.1f} to "
-                             f"{start_high * 1e3:.1f} mV")
-        found[lane.name] = (last_low + last_high) / 2 * 1e3
+        if low <= -limit * 0.999 or high >= limit * 0.999:
+            raise BenchError(f"slice {lane.name}: {tag} offset outside +/-{limit * 1e3:.0f} mV")
+        found[lane.name] = (low + high) / 2 * 1e3
     return found
 
 
 def main():
     corner = Corner.from_environment()
     lanes = lanes_of(corner)
-    with session_of(corner, lanes, "offset", "untrimmed offset, trim search and residual") as session:
-        untrimmed = untrimmed_offsets(session, corner, lanes)
-        ends = transfer_ends(session, corner, lanes, untrimmed)
-        tables = count_tables(session, corner, lanes, untrimmed, ends)
-        try:
-            chosen = {lane.name: search(tables[lane.name]) for lane in lanes}
-        except TrimSearchError as error:
-            raise BenchError(f"tester search: {error}") from None
-        residual = residuals(session, corner, lanes, chosen, tables)
+    untrimmed = untrimmed_offsets(corner, lanes)
+    ends = transfer_ends(corner, lanes, untrimmed)
+    tables = count_tables(corner, lanes, untrimmed, ends)
+    try:
+        chosen = {lane.name: search(tables[lane.name]) for lane in lanes}
+    except TrimSearchError as error:
+        raise BenchError(f"tester search: {error}") from None
+    residual = residuals(corner, lanes, chosen, tables)
 
     for lane in lanes:
         n = lane.name

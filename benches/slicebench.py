@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -15,12 +14,6 @@ STEP_PS = 10
 # where a 10 ps step at the default reltol missed by up to 2.2 mV
 DECISION_STEP_PS = 50
 OPTIONS = "reltol=1e-4 klu"
-
-# plain Newton never finds the operating point of the extracted slices (it gives up after
-# 100 iterations and falls back on gmin stepping), so the searches start with gmin stepping
-SESSION_OPTIONS = OPTIONS + " noopiter"
-
-NGSPICE = ("ngspice",)
 
 CONV_DELAY_NS = 0.3
 EDGE_NS = 0.3
@@ -94,16 +87,7 @@ def ladder_lines(corner):
 
 def fixture(corner, lanes):
     """Board supplies, the shared ladder and one loaded slice for each lane."""
-    # the slices are the first instances, in the order of sar_core, because the kit draws mismatch
-    # per instance in netlist order and the converter must draw the same from the same seed
-    lines = ["* six slices, inputs on vtp and vtn, trim pins on t<lane>_<bit>"]
-    for lane in lanes:
-        n = lane.name
-        taps = " ".join(f"lad{lane.window.lower()}{k}" for k in range(TAPS - 1, -1, -1))
-        trims = " ".join(f"t{n}_{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
-        lines.append(f"xs{n} vtp{n} vtn{n} conv conv ready{n} swp{n} swn{n} bit{n} {trims} {taps} top vdd 0 sar_slice")
-    lines += [
-        "",
+    lines = [
         "* supplies through the package",
         f"vddb vddb 0 {corner.vdd}",
         f"rpkgd vddb vddp {corner.rpkg}",
@@ -122,6 +106,8 @@ def fixture(corner, lanes):
     ] + ladder_lines(corner)
     for lane in lanes:
         n = lane.name
+        taps = " ".join(f"lad{lane.window.lower()}{k}" for k in range(TAPS - 1, -1, -1))
+        trims = " ".join(f"t{n}_{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
         lines += [
             "",
             f"* lane {n}, window {lane.window}, inputs held as on the cdac top plates",
@@ -135,6 +121,7 @@ def fixture(corner, lanes):
         for bit in range(TRIM_BITS - 1, -1, -1):
             lines += [f"vt{n}_{bit} t{n}_{bit}s 0 0", f"rt{n}_{bit} t{n}_{bit}s t{n}_{bit} {corner.rsrc}"]
         lines += [
+            f"xs{n} vtp{n} vtn{n} conv conv ready{n} swp{n} swn{n} bit{n} {trims} {taps} top vdd 0 sar_slice",
             "* cdac predriver input and its wire, flip-flop pin and its wire, next fire gate",
             f"cswp{n} swp{n} 0 30f",
             f"cswn{n} swn{n} 0 30f",
@@ -182,11 +169,10 @@ def pre_regeneration(corner, lane, tag):
 
 
 def bisection(corner, lanes, low, high, steps, tag, stop_ns=STOP_NS, step_ps=DECISION_STEP_PS):
-    """Threshold of VTP - VTN for every lane at once, by bisection on real decisions. The ends are
-    numbers, or dicts that give each lane its own."""
+    """Threshold of VTP - VTN for every lane at once, by bisection on real decisions."""
     lines = []
     for lane in lanes:
-        lines += [f"set lo{lane.name} = {own_bound(low, lane)}", f"set hi{lane.name} = {own_bound(high, lane)}"]
+        lines += [f"set lo{lane.name} = {low}", f"set hi{lane.name} = {high}"]
     for step in range(steps):
         for lane in lanes:
             n = lane.name
@@ -214,10 +200,6 @@ def bisection(corner, lanes, low, high, steps, tag, stop_ns=STOP_NS, step_ps=DEC
         n = lane.name
         lines.append(f'echo "bisection {tag} {n} $lo{n} $hi{n}"')
     return lines
-
-
-def own_bound(bound, lane):
-    return bound[lane.name] if isinstance(bound, dict) else bound
 
 
 def saves(lanes, internal=False):
@@ -250,14 +232,6 @@ def deck(corner, title, lanes, control, options=""):
     )
 
 
-def check_output(path, output):
-    fatal = [line for line in output.splitlines()
-             if re.search(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", line, re.I)
-             and "measure" not in line.lower()]
-    if fatal:
-        raise BenchError(f"{path}: {fatal[0].strip()}")
-
-
 def simulate(corner, name, text):
     """Run one ngspice deck in the corner's folder and return its log."""
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -265,76 +239,17 @@ def simulate(corner, name, text):
     log = corner.folder / f"{name}.log"
     path.write_text(text)
     with open(log, "w") as handle:
-        result = subprocess.run([*NGSPICE, "-b", path.name], cwd=corner.folder, stdout=handle,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path} (exit {result.returncode}), see {log}")
-    check_output(path, output)
+    fatal = [line for line in output.splitlines()
+             if re.search(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", line, re.I)
+             and "measure" not in line.lower()]
+    if fatal:
+        raise BenchError(f"{path}: {fatal[0].strip()}")
     return output
-
-
-class Session:
-    """One ngspice process in pipe mode that loads its deck once and then takes control lines
-    step by step, so that a search pays for the expansion of the kit's models only once."""
-
-    def __init__(self, corner, name, text):
-        corner.folder.mkdir(parents=True, exist_ok=True)
-        self.path = corner.folder / f"{name}.sp"
-        self.path.write_text(text)
-        self.log = open(corner.folder / f"{name}.log", "w")
-        self.steps = 0
-        self.process = subprocess.Popen([*NGSPICE, "-p", self.path.name], cwd=corner.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
-                                        errors="replace")
-        self.run([])
-
-    def run(self, lines):
-        """Send control lines and return what ngspice printed while running them."""
-        self.steps += 1
-        marker = f"@@step {self.steps}"
-        try:
-            self.process.stdin.write("\n".join([*lines, f'echo "{marker}"']) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError(f"ngspice on {self.path} ended before step {self.steps}") from None
-        chunk = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BenchError(f"ngspice on {self.path} ended during step {self.steps}, see {self.log.name}")
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            chunk.append(line)
-        self.log.flush()
-        output = "".join(chunk)
-        check_output(self.path, output)
-        return output
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-        self.log.write(self.process.stdout.read())
-        self.log.close()
-        code = self.process.wait()
-        if code != 0:
-            raise BenchError(f"ngspice on {self.path} exited with {code}")
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        if kind is None:
-            self.close()
-        else:
-            self.process.kill()
-            self.process.wait()
-            self.log.close()
 
 
 def records(output, kind):
@@ -344,12 +259,9 @@ def records(output, kind):
         words = line.split()
         if len(words) >= 4 and words[0] == kind:
             try:
-                values = [float(word) for word in words[3:]]
+                rows[(words[1], words[2])] = [float(word) for word in words[3:]]
             except ValueError:
                 raise BenchError(f"unreadable {kind} row: {line.strip()}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise BenchError(f"{kind} row holds a value that is not finite: {line.strip()}")
-            rows[(words[1], words[2])] = values
     return rows
 
 
@@ -360,8 +272,6 @@ def bit_of(row, corner, where):
     regenerates slowly, it rises up to a ready delay later, and the register samples BIT only at
     the end of the conversion."""
     difference, _ready = row
-    if not math.isfinite(difference):
-        raise BenchError(f"{where}: the decision is not a number ({difference})")
     if abs(difference) < corner.vdd / 2:
         raise BenchError(f"{where}: SWP and SWN are not apart at the end of the decision")
     return 1 if difference > 0 else 0

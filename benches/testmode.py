@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.offset import count_tables, lanes_of, session_of, transfer_ends, untrimmed_offsets
+from benches.offset import count_tables, lanes_of, transfer_ends, untrimmed_offsets
 from benches.slicebench import TRIM_BITS, BenchError, Corner, code_bits, simulate
 from gauge.search import CONVERSIONS, T_MAX, T_MIN, canonical_code
 from gauge.waveform import WaveformError, column, crossings, read_wrdata, sample
@@ -309,10 +309,9 @@ def main():
 
     # nulls from the slice benches
     lanes = lanes_of(corner)
-    with session_of(corner, lanes, "testmode_slices", "nulls of the nominal slices") as session:
-        untrimmed = untrimmed_offsets(session, corner, lanes)
-        ends = transfer_ends(session, corner, lanes, untrimmed)
-        plans = choose_codes(count_tables(session, corner, lanes, untrimmed, ends))
+    untrimmed = untrimmed_offsets(corner, lanes)
+    ends = transfer_ends(corner, lanes, untrimmed)
+    plans = choose_codes(count_tables(corner, lanes, untrimmed, ends))
     slice_cpu = child_cpu_s()
     for name, plan in sorted(plans.items(), key=lambda item: int(item[0])):
         sign, coarse, fine = canonical_code(plan.t)

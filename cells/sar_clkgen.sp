@@ -1,23 +1,13 @@
 * sar_clkgen
-* EARLY is an extra port: the output register takes the READY states at it, to tell which
-* slice was late
-.subckt sar_clkgen CLK TRK CONV CKREG DEADLINE EARLY VDD VSS
+.subckt sar_clkgen CLK TRK CONV CKREG VDD VSS
 
 * receiver
 XMRN ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few ff on the 50 ohm source
 XMRP ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice n for a mid-rail trip point
 
 * register clock
-* CKREG rises a fixed delay after CLK, which leaves the late flag time to reach the register
-* after the deadline, and falls with CLK, so that it never holds back the next CONV
-XMKD1N kd1 ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XMKD1P kd1 ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ times the delay
-XMKD2N kd2 kd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ times the delay
-XMKD2P kd2 kd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset
-XMKN CKREG ckb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor, 30 ff in under 150 ps
-XMKN2 CKREG kd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, ckb acts first
-XMKP2 kp kd2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, fast rising edge
-XMKP CKREG ckb kp VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pull-up, fast rising edge
+XMKN CKREG ckb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 ff in under 150 ps
+XMKP CKREG ckb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rising edge for the register
 Cwckreg CKREG VSS 20f $ wire estimate
 
 * track phase, opens on the clock and closes after conv falls
@@ -57,28 +47,4 @@ XMV1N cvb CONV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMV1P cvb CONV VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on conv
 XMV2N cvd cvb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMV2P cvd cvb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-
-* early and deadline, timed from conv
-* Each slow stage times its edge with one long-channel device and resets with a short one, so
-* the delays follow the slices' speed over process, supply and temperature, and the weak device
-* also limits the crowbar current of the next stage while its input edge is slow. EARLY comes
-* after slice 5's ordinary decision, DEADLINE about five slice times later.
-XMe1n e1 CONV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ times the fall
-XMe1p e1 CONV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XMe2n e2 e1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XMe2p e2 e1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ times the rise
-XMe3n e3 e2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sharpens the edge
-XMe3p e3 e2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, weak against the crowbar
-XMe4n EARLY e3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, weak against the crowbar
-XMe4p EARLY e3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ five flip-flop clocks and wire
-Cwearly EARLY VSS 15f $ wire estimate
-XMd1n d1 e2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ times the fall
-XMd1p d1 e2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XMd2n d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-XMd2p d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ times the rise
-XMd3n d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sharpens the edge
-XMd3p d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, weak against the crowbar
-XMd4n DEADLINE d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, weak against the crowbar
-XMd4p DEADLINE d3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one flip-flop clock and wire
-Cwdeadline DEADLINE VSS 10f $ wire estimate
 .ends

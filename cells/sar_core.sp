@@ -8,9 +8,23 @@
 + TRIM6_6 TRIM6_5 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0
 + DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VREF VDD VSS
 
-* six slices, each fired by the one before, each slice's tap-switch well TW on the string top.
-* They are the first instances, because the kit draws mismatch per instance in netlist order
-* and the trim search's slice fixture draws its six slices first from the same seed.
+* clock and register
+xclk CLK TRK CONV CKREG VDD VSS sar_clkgen
+xreg BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 CKREG DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDD VSS sar_outreg
+
+* sampler, cdac and test-mode short
+xsmp VINP VINN VTP VTN TRK VDD VSS sar_sample
+xdac VTP VTN SWP5 SWP4 SWP3 SWP2 SWP1 SWN5 SWN4 SWN3 SWN2 SWN1 CAL VREF VDD VSS sar_cdac
+xsht VTP VTN CAL VDD VSS sar_short
+
+* calibration ladder from VSS to TOP, and its reference loop, which holds SENSE at VREF
+xlad
++ LADA14 LADA13 LADA12 LADA11 LADA10 LADA9 LADA8 LADA7 LADA6 LADA5 LADA4 LADA3 LADA2 LADA1 LADA0
++ LADB14 LADB13 LADB12 LADB11 LADB10 LADB9 LADB8 LADB7 LADB6 LADB5 LADB4 LADB3 LADB2 LADB1 LADB0
++ TOP SENSE VSS sar_ladder
+xref VREF SENSE TOP VDD VSS sar_ladref
+
+* six slices, each fired by the one before, each slice's tap-switch well TW on the string top
 xs1 VTP VTN CONV CONV READY1 SWP1 SWN1 BIT1
 + TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
 + LADA14 LADA13 LADA12 LADA11 LADA10 LADA9 LADA8 LADA7 LADA6 LADA5 LADA4 LADA3 LADA2 LADA1 LADA0
@@ -35,30 +49,6 @@ xs6 VTP VTN READY5 CONV READY6 SWP6 SWN6 BIT6
 + TRIM6_6 TRIM6_5 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0
 + LADB14 LADB13 LADB12 LADB11 LADB10 LADB9 LADB8 LADB7 LADB6 LADB5 LADB4 LADB3 LADB2 LADB1 LADB0
 + TOP VDD VSS sar_slice
-
-* clock and register
-xclk CLK TRK CONV CKREG DEADLINE EARLY VDD VSS sar_clkgen
-xreg BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 READY6 READY5 READY4 READY3 READY2 READY1 CAL DEADLINE EARLY CKREG
-+ DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VDD VSS sar_outreg
-* ready routes to the register, which sits beside the slice row
-Cwrreg1 READY1 VSS 5f
-Cwrreg2 READY2 VSS 5f
-Cwrreg3 READY3 VSS 5f
-Cwrreg4 READY4 VSS 5f
-Cwrreg5 READY5 VSS 5f
-Cwrreg6 READY6 VSS 5f
-
-* sampler, cdac and test-mode short
-xsmp VINP VINN VTP VTN TRK VDD VSS sar_sample
-xdac VTP VTN SWP5 SWP4 SWP3 SWP2 SWP1 SWN5 SWN4 SWN3 SWN2 SWN1 CAL VREF VDD VSS sar_cdac
-xsht VTP VTN CAL VDD VSS sar_short
-
-* calibration ladder from VSS to TOP, and its reference loop, which holds SENSE at VREF
-xlad
-+ LADA14 LADA13 LADA12 LADA11 LADA10 LADA9 LADA8 LADA7 LADA6 LADA5 LADA4 LADA3 LADA2 LADA1 LADA0
-+ LADB14 LADB13 LADB12 LADB11 LADB10 LADB9 LADB8 LADB7 LADB6 LADB5 LADB4 LADB3 LADB2 LADB1 LADB0
-+ TOP SENSE VSS sar_ladder
-xref VREF SENSE TOP VDD VSS sar_ladref
 
 * slice 6 load, the gate width that sar_cdac puts on swp1 and swn1
 XMdpn dummyp SWP6 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; cdac nmos inputs

@@ -59,10 +59,9 @@ XMr3 done SWP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMr4 done SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; either decision pulls down
 
 * ready
-* one inverter after the ready gate: the drawn wire on done (16.3 fF) and READY sets the
-* delay, 0.39 ns from decision to READY at ss_cold on the extracted slice with the next fire
-* gates and wire as load, which with the next slice's fire path covers the 0.4 ns that bit 1
-* takes to settle. Two more delay stages
+* one inverter after the ready gate: the drawn wire on done (about 16 fF) and READY sets the
+* delay, about 0.3 ns from decision to READY at ss_cold on the extracted slice, which with the
+* next slice's fire path covers the 0.4 ns that bit 1 takes to settle. Two more delay stages
 * cost 42 uW of the power row in their drawn wiring
 XMy3p READY done VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; drives the next fire gates and the wire between slices
 XMy3n READY done VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the next fire gates and the wire between slices

@@ -6,33 +6,20 @@ from pathlib import Path
 FIGURES = re.compile(r"^(?P<bench>[\w.]+) (?P<corner>[\w.]+): (?P<figures>.+)$")
 PAIR = re.compile(r"([\w.]+)=(\S+?)(?:,|$)")
 CELL_EDGE = re.compile(r"(?<!\\)\|")
-FIRST_PAIR = re.compile(r"^[\w.]+=\S")
-FAILURE = re.compile(r"^[A-Za-z][\w.]* [^=]*[A-Za-z]")
 
 
 def printed_figures(log_text):
     """Every 'bench corner: name=value, ...' line, keyed by (bench, corner)."""
-    return read_log(log_text)[0]
-
-
-def read_log(log_text):
-    """Figures and failures: a 'bench corner: name=value, ...' line gives figures, and a
-    'bench corner: words' line is signoff's own account of a run that gave none."""
-    found, failed = {}, {}
+    found = {}
     for line in log_text.splitlines():
         match = FIGURES.match(line.strip())
         if not match or "=" not in match["figures"]:
             continue
-        text = match["figures"]
-        key = match["bench"], match["corner"]
-        if FAILURE.match(text):
-            failed[key] = text
-            continue
-        pairs = PAIR.findall(text.replace(", ", ","))
-        if not pairs or not FIRST_PAIR.match(text):
+        pairs = PAIR.findall(match["figures"].replace(", ", ","))
+        if not pairs:
             raise ValueError(f"unreadable figures line: {line.strip()}")
-        found[key] = pairs
-    return found, failed
+        found[match["bench"], match["corner"]] = pairs
+    return found
 
 
 def row_table(markdown):
@@ -57,7 +44,7 @@ def list_table(rows, indent="   "):
 
 
 def document(command, date, corners, log_text, table_text, missing, benches=()):
-    figures, failed = read_log(log_text)
+    figures = printed_figures(log_text)
     if not figures:
         raise ValueError("the log holds no figures")
     lines = [
@@ -66,8 +53,8 @@ def document(command, date, corners, log_text, table_text, missing, benches=()):
         "",
         "The locked corners put slow process at low supply and cold, and fast process at high supply and hot."
         " The crossings below are the other ends of the specification's supply (1.62 to 1.98 V), temperature"
-        " (-40 to 85 C) and passive ranges. They are run outside CI, on the extracted slice with every other"
-        " block on its schematic, and every figure is kept, failures too.",
+        " (-40 to 85 C) and passive ranges. They are run outside CI on the schematic, and every figure is kept,"
+        " failures too.",
         "",
         f"This file is written by ``doc/crossings.py`` from the run ``{command}`` of {date}.",
         "",
@@ -88,11 +75,6 @@ def document(command, date, corners, log_text, table_text, missing, benches=()):
         lines.append(f"``{bench}`` at {corner}")
         lines.append(f"   {text}")
         lines.append("")
-    if failed:
-        lines += ["Runs that failed", "----------------", ""]
-        for (bench, corner), text in sorted(failed.items()):
-            lines += [f"``{bench}`` at {corner}", f"   {text}", ""]
-    missing = [key for key in missing if key not in failed]
     if missing:
         lines += ["Runs that printed nothing", "-------------------------", ""]
         lines += [f"* ``{bench}`` at {corner}" for bench, corner in missing]

@@ -69,50 +69,6 @@ Trim drift from the tap ripple
 Trim drift from supply ringing in the train
    With the charge dummies in, the train still gave 0.33 mV of drift at tt and 0.32 mV at ff_hot, because every window B gate sat about 1 mV high. The bench decoupled VDD with 5 pF, and the VDD ringing after each decision, rectified by the pass device of sar_ladref near weak inversion, lifted TOP faster than the 25 to 60 kHz loop could pull it back. Fed like the converter, through the package with sar_decap on VDD and VREF, the train gives 0.007 mV of drift at tt and 0.010 mV at ff_hot.
 
-Supply ripple on the trim gates
-   With the 10 pF Miller capacitor of sar_ladref tied straight to TOP, the loop had almost no gain at the 3.125 MHz ripple, and the capacitor held the pass gate to TOP, so the pass device acted as a diode from VDD. For 30 mVpp on the board, TOP moved 18.5 mVpp and window B's end taps 9.4 mVpp apart. A slice at full code takes that span on both its coarse and fine gate differentials, which its trim gains turned into 3.33 mVpp of threshold ripple (the ladder_ripple bench at tt on the previous sar_ladref, trial run on the working tree). At code 0 both gates of a pair sit on one tap and the ripple is common-mode, so the ripple bench, which ran every slice at code 0, could not see it.
-
-   The Miller capacitor XCc (now 5 pF) reaches TOP through a 250 kohm lead resistor XRz, and a second 5 pF capacitor XCg ties the pass gate to VDD. Below the lead zero near 130 kHz, XCc still splits the poles. At 3.125 MHz XCg is about 10 kohm against XRz, so the pass gate follows VDD and the pass device stays a current source, and the string sees its output resistance. The ripple row still gives -47.2 dBFS at tt with every slice at code 0 (signoff sim of ripple on the working tree). The two capacitors are 50 x 50 um MIMs, 5000 um2 in all against 4900 um2 for the old XCc, and XRz is 250 um of 0.35 um res_high_po. Moving XCc wholly to VDD (10 pF from the pass gate to VDD) gave a span of 0.49 mVpp, but a crossover of 139 kHz and -8 degrees of phase margin at tt, and 40 pF still left 13 degrees (ladder_loop fixture with an .ac from the board supply, trial runs on the working tree).
-
-Slow wake of the reference loop
-   TOP rises at the amplifier's tail current over XCc. With the lead resistor and the 0.4 uA tail, it rose at about 33 mV/us at ss_cold, and the taps took 78 us from the start of a 10 us VDD ramp to come within 1 mV (the ladder_wake deck at ss_cold, trial run on the working tree with XCc at 5 pF). The tail is now 1.0 uA at tt and 0.8 uA at ss_cold, and 150 kohm source resistors cut the input pair's transconductance to about a third, so the crossover stays between 54 and 79 kHz. The tail node keeps 0.17 V at ss_cold, and the ladder with its loop draws 19.0 uA at tt, 16.8 uA at ss_cold and 21.7 uA at ff_hot (slice_ladder).
-
-   The figures of sar_ladref below are from signoff sim runs of ladder_loop, ladder_ripple and ladder_wake on the working tree (schematic ladder and loop, extracted slices). The threshold ripple uses trim gains from the pre-regeneration differential, which the trim bench finds 2 to 5% wide of real decisions at full code. Every wake ends within 0.001 mV of the operating point at full VDD, so the ramp from 0 V finds no other state.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - corner
-        - phase margin (deg)
-        - crossover (kHz)
-        - TOP ripple (mVpp)
-        - window B span (mVpp)
-        - threshold ripple (mVpp)
-        - wake (us)
-      * - tt
-        - 77.7
-        - 65
-        - 1.84
-        - 0.92
-        - 0.33
-        - 24.2
-      * - ss_cold
-        - 79.0
-        - 54
-        - 1.86
-        - 0.87
-        - 0.33
-        - 33.7
-      * - ff_hot
-        - 76.9
-        - 79
-        - 2.06
-        - 1.10
-        - 0.40
-        - 18.2
-
-   Over the ten crossings of ``make crossings`` (signoff sim of benches/crossings.toml with the three benches, trial run on the working tree), the margin was 76.8 to 79.3 degrees, the wake at most 31.0 us (ss_hot) and the threshold ripple at most 0.65 mVpp (ss_cold_rclow, where the low capacitors and resistors weaken the divider of XCg and XRz).
-
 Sampler and short
 -----------------
 
@@ -232,91 +188,16 @@ Trim bits beside the output nodes
    The op and on trunks ran next to the TRIM1, trim1b and trim2b trunks, about 0.8 to 1 fF each, which left about 0.3 mV a code bit and uneven fine steps. Output and drain trunks now keep four slots clear of every wire but the tail. Moving them left on and xn 0.3 to 0.5 fF heavier than op and xp, and the code-0 threshold went to -9 to -13 mV, so short second-metal balance tabs were added on op and xp. The extracted trim bench then gives fine steps of 1.84 to 2.20 mV at tt, 1.94 to 2.62 mV at ss_cold and 1.78 to 2.00 mV at ff_hot.
 
 Ready delay and clock too slow on the drawn slice
-   With the extracted slice in all six positions of the converter, slices 5 and 6 never decided at tt (convert gave codes in steps of four and 3 LSB of error), and slices 4 to 6 never decided at ss_cold. slice_decision on the extracted slice at ss_cold gave 1.40 ns from fire to decision and 2.94 ns from decision to READY, against 0.58 and 0.64 ns on the schematic. The drawn wiring put about 15 fF on each of done, dly1 and dly2 (dly1 and dly2, which swing in opposite directions, shared 4.8 fF), 29 fF on fireb and 31 fF on ck, as the extraction reports them. The weak long-channel delay stages (0.42/0.5 um pull-downs) and the 0.84 um stacked pull-down of fireb had been sized for the schematic's bare gate loads, and an attempt with minimum-length delay stages alone still left slice 6 without a decision at ss_cold. The fireb pull-down stack is now 2.52 um, the ck driver 6 um in two fingers and the SWP and SWN pull-ups 4 um in two; the two delay stages are gone (see the power note below), and READY is one inverter after the ready gate, whose drawn wire sets the delay. slice_decision on the extracted slice at ss_cold now gives 0.83 to 0.89 ns and 0.39 ns with the next fire gates and 10.7 fF of wire on READY (0.33 ns with the 3 fF that the bench first put there), and timing at ss_cold a margin of 5.59 ns.
+   With the extracted slice in all six positions of the converter, slices 5 and 6 never decided at tt (convert gave codes in steps of four and 3 LSB of error), and slices 4 to 6 never decided at ss_cold. slice_decision on the extracted slice at ss_cold gave 1.40 ns from fire to decision and 2.94 ns from decision to READY, against 0.58 and 0.64 ns on the schematic. The drawn wiring put about 15 fF on each of done, dly1 and dly2 (dly1 and dly2, which swing in opposite directions, shared 4.8 fF), 29 fF on fireb and 31 fF on ck. Removing the wiring capacitances of one group at a time in the extracted netlist showed the causes: without those of done, dly1, dly2 and READY the ready time fell to 0.72 ns, without those of fireb, ck and ckd the decision time fell to 0.91 ns. The weak long-channel delay stages (0.42/0.5 um pull-downs) and the 0.84 um stacked pull-down of fireb had been sized for the schematic's bare gate loads, and an attempt with minimum-length delay stages alone still left slice 6 without a decision at ss_cold. The fireb pull-down stack is now 2.52 um, the ck driver 6 um in two fingers and the SWP and SWN pull-ups 4 um in two; the two delay stages are gone (see the power note below), and READY is one inverter after the ready gate, whose drawn wire sets the delay. slice_decision on the extracted slice at ss_cold now gives 0.83 to 0.89 ns and 0.33 ns, and timing at ss_cold a margin of 5.59 ns.
 
 Power over its row with the drawn wiring
-   With the extracted slices the power bench at tt gave 662 uW against the 600 uW row (355 uW on the schematic slice), so the drawn wiring cost about 300 uW, about 0.8 uW for each femtofarad switched once a conversion in each of the six slices at 1.8 V and 40 MS/s. The largest switched nets were fireb, ck, dly1, dly2, ckd, the tail and CONV. The fixes: the two delay stages removed (626 uW); the clock-type tracks drawn symmetric only in the rows of the pairs and no further than their terminals elsewhere; CONV edge to edge in one row only; the fire and clock trunks a slot apart; the fire gate and the clock drivers' n devices moved under their p devices, so that fireb and FIRE stay local; the ck driver 6 um instead of 9 and its pull-down 1.5 um. fireb went from 32 to 17 fF, ck from 34 to 21 fF, ckd from 41 to 30 fF, CONV from 25 to 12 fF and FIRE from 14 to 6 fF, and power came to 561 uW at tt.
+   With the extracted slices the power bench at tt gave 662 uW against the 600 uW row (355 uW on the schematic slice). Removing every wiring capacitance of the slices from the extracted netlist gave 402 uW, so the wiring cost 260 uW, about 0.8 uW for each femtofarad switched once a conversion in each of the six slices. One group at a time: fireb and ck 75 uW, dly1 and dly2 42 uW, ckd 38 uW, tail 35 uW, CONV 26 uW. The fixes: the two delay stages removed (626 uW); the clock-type tracks drawn symmetric only in the rows of the pairs and no further than their terminals elsewhere; CONV edge to edge in one row only; the fire and clock trunks a slot apart; the fire gate and the clock drivers' n devices moved under their p devices, so that fireb and FIRE stay local; the ck driver 6 um instead of 9 and its pull-down 1.5 um. fireb went from 32 to 17 fF, ck from 34 to 21 fF, ckd from 41 to 30 fF, CONV from 25 to 12 fF and FIRE from 14 to 6 fF, and power came to 561 uW at tt.
 
 Converter gain 2 to 4% high with the drawn slices
    The extracted slices add about 14 fF of wiring each on VTP and VTN (4.1 fF of it to xp and 3.9 fF to the tail, from the input pair's stubs), 83 fF a side for six. The top-plate parasitic then came to about 4.3 Cu where 2 Cu was planned, the codes spread out (convert at tt 53 for 52 and 2 for 3, 2 LSB at ff_hot), and the 18 fF gain capacitors that had brought the schematic to a gain of 1.00 now pushed it further up. They are removed; convert then gives 1 LSB at every corner, with codes still one step out near both ends. The rest of the gain error stays, 1.030 at tt, 1.021 at ss_cold and 1.038 at ff_hot by a least-squares fit of code against the sampled input on the records of the CI run of 23950d5 (a one-off script, not a bench of the project): the unit capacitor would have to double to absorb it.
 
-Fine step bent at fine code 4 at a crossing
-   The trim bench on the extracted slice at sf, 1.62 V and -40 C gave a largest fine step of 3.35 mV against the 3 mV limit, in window B between fine codes 3 and 4 (2.54 mV at coarse 0, 3.35 mV at coarse 7), while every other fine step was near 1.9 mV. Decisions swept across the thresholds of codes 2 to 5 in 0.25 mV steps gave 1.83, 2.29 and 1.91 mV, so the bend was real and the bench's linear estimate added about 0.25 mV to it. Trial runs of the same sweep on copies of the extracted netlist traced it to the fine-MSB bit wires: without the couplings of TRIM2 and trim2b the step was 1.79 mV, and without the 1.3 fF between trim2b and CONV alone 2.04 mV. The CONV rail ran edge to edge on the last track of the channel above the inverter row, beside trim2b, so each rising CONV edge kicked the gates of the fine-MSB tap switches, and the switches that were on (codes 4 to 7) passed the kick into the fine hold nodes. The CONV rail now takes the first track after the pairs in that channel, among swinging nets, and shares 0.03 fF with trim2b. The trim bench on a copy of the tree with the new layout (signoff sim of benches/crossings.toml, trial run) gives 2.13 mV at sf, 1.62 V and -40 C, and 2.02, 2.39 and 1.88 mV at tt, ss_cold and ff_hot, with ranges of 59.4 mV or more.
-
-Unit capacitor against the drawn top-plate parasitic
-   The converter's gain is (62 Cu + Cp) / 64 Cu times the sampler's 0.995, so it must hold within 1.5% at every corner and crossing with Cp mostly wiring and gate capacitance that does not follow the MIM corner. The figures below were measured before any cell changed, with the extracted slices' input wiring (13.6 fF on VTP and 14.0 fF on VTN each) now on the top plates of the CDAC bench: cdac_settle at tt, ss_cold and ff_hot and decap_ring at ss_cold and ff_hot, signoff sim on the working tree, schematic CDAC with the extracted slices' measured capacitance. Power by block comes from one trial run of the power bench at tt with a 0 V sense source in each block's supply, on a copy of sar_core outside the project (561.0 uW in all, as in CI).
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - Cu
-        - Cp
-        - Cp / Cu
-        - CDAC gain
-        - Converter gain
-        - Bit-1 settling
-        - VREF droop
-      * - tt
-        - 32.8 fF
-        - 138.9 fF
-        - 4.23
-        - 1.035
-        - 1.030
-        - 0.26 ns
-        -
-      * - ss_cold
-        - 38.3 fF
-        - 145.4 fF
-        - 3.80
-        - 1.028
-        - 1.023
-        - 0.39 ns
-        - 2.65 mV
-      * - ff_hot
-        - 27.8 fF
-        - 146.1 fF
-        - 5.25
-        - 1.051
-        - 1.046
-        - 0.20 ns
-        - 2.79 mV
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Block at tt, 40 MS/s
-        - Power
-        - Plan
-      * - six slices and the slice-6 dummy load
-        - 299.8 uW
-        - 120 uW
-      * - CDAC drivers, from VDD
-        - 63.8 uW
-        - 60 uW
-      * - CDAC charge, from VREF
-        - 52.6 uW
-        - 20 uW
-      * - sampler
-        - 62.2 uW
-        - 80 uW with the clock and register
-      * - clock generator
-        - 40.6 uW
-        -
-      * - output register
-        - 9.1 uW
-        -
-      * - ladder and reference loop
-        - 32.8 uW
-        - 40 uW
-      * - total
-        - 561.0 uW
-        - 320 uW
-
-   Holding the gain at ff_hot (cap low) within 1.015 needs Cp / Cu at most 3.29, so Cu of at least 44.4 fF there, 1.6 times the present unit, and about 1.75 times (a 5.2 um unit) once the CDAC's top-plate route to the six slices adds its estimated 10 fF a side. The gain would then be about 1.002 at tt and 0.998 at ss_cold. The CDAC's charge from VREF scales with Cu (52.6 to about 92 uW), and its drivers must grow with the load to keep bit 1 inside the 0.39 ns that READY takes at ss_cold, so the CDAC would add 60 to 85 uW and the total would reach 620 to 645 uW against the 600 uW row. The VREF droop of a bit-1 packet scales with Cu too, to about 4.9 mV against 3 mV, so the VREF decoupling would grow from 112 to about 200 pF. Halving the slices' input wiring instead (7 fF a slice a side, Cp about 104 fF at ff_hot) leaves Cu 1.25 times the present unit with the route estimate, about 15 uW more power, a droop near 3.5 mV (140 pF of decoupling) and bit-1 settling near 0.45 ns at ss_cold. Both paths need the slice redrawn: its input stubs shortened, and its clocked wiring shortened as well if the 600 uW row is to keep any margin, since the slices already spend 300 uW against 120 planned and the whole converter is 81 uW over the 480 uW aim. The slice has not been redrawn, so the unit, the route estimate and the decoupling are unchanged, and the gain stands on signoff/pending.
-
 Slow regeneration near the null on the extracted slice
-   The offset bench on the extracted slice at ss_cold stopped in six of eight samples with READY low at 3.5 ns: decisions at the window codes that fell within about 0.2 mV of the null hung with op and on near 0.7 V, where both latch devices are near threshold at 1.62 V and -40 C. A sweep of the input in slice_decision gave a regeneration time constant of about 0.34 ns there, and 3.6 ns from fire to READY at 0.2 mV from the null. The decisions whose READY the bench checks now run to 5.5 ns. Low-threshold latch devices were not taken, because their mismatch would move the untrimmed offset.
+   The offset bench on the extracted slice at ss_cold stopped in six of eight samples with READY low at 3.5 ns: decisions at the window codes that fell within about 0.2 mV of the null hung with op and on near 0.7 V, where both latch devices are near threshold at 1.62 V and -40 C. A sweep of the input in slice_decision gave a regeneration time constant of about 0.34 ns there, and 3.6 ns from fire to READY at 0.2 mV from the null. The decisions whose READY the bench checks now run to 5.5 ns. Low-threshold latch devices halved the time constant in a trial on the extracted netlist but were not taken, because their mismatch would move the untrimmed offset.
 
 Hold bench kicked before the decided slices settled
    slice_hold on the extracted slice at tt failed: the gate nodes of the decided slices were 1 to 5 mV from their taps when the kick came at 2 ns, because the extracted slice reaches its decided state in the transient rather than at the operating point, and the regeneration kicks its trim gates. The kick now comes at 30 ns, ten hold time constants later.
@@ -351,78 +232,3 @@ Stale flow reports
 
 KLayout DRC on four threads
    The platform's KLayout deck for sky130hd sets four threads, against the one that every run on the shared cores gets. The flow bench writes a copy with one thread into its run folder and passes it to the flow.
-
-Late decisions
---------------
-
-A slice whose residue lies within a few microvolts of its threshold regenerates for longer than the conversion phase. sar_clkgen therefore gives two more edges, both timed from CONV by long-channel inverters so that they follow the slices' speed: EARLY after slice 5's ordinary decision, and DEADLINE about five slice times later. sar_outreg takes READY1 to READY5 at EARLY and the state of READY6 at DEADLINE. When READY6 is still low at DEADLINE the conversion is late, and the register takes the threshold code of the first slice that had not decided at EARLY: the bits decided before it, a 1 in its place and 0 in every later place. The true code is then within 1 LSB of it. A slice that decides just before EARLY leaves at most five ordinary slice times for the slices after it, which DEADLINE allows. CAL holds the late flag off, because in test mode every slice sits at its null and the tester needs the decisions themselves. CKREG now rises a fixed delay after CLK, which lets the late flag settle before the register edge. CONV and TRK follow CKREG, so tracking is shorter by the same delay.
-
-.. list-table:: Edges after the falling CLK edge (CKREG after the rising edge), from clkgen_order on the schematic clock generator, trial runs on the working tree
-   :header-rows: 1
-
-   * - edge
-     - ss_cold
-     - tt
-   * - CONV rises
-     - 0.95 ns
-     - 0.66 ns
-   * - EARLY
-     - 7.22 ns
-     - 4.75 ns
-   * - DEADLINE
-     - 12.38 ns
-     - 8.80 ns
-   * - CKREG after the rising CLK edge
-     - 2.23 ns
-     - 1.52 ns
-
-In the converter at ss_cold (signoff sim of timing, trial run on the working tree, extracted slice) EARLY comes 7.35 ns and DEADLINE 12.51 ns after the falling CLK edge. EARLY follows the last slice-5 READY of the twelve code-centre inputs by 0.16 ns, DEADLINE follows the last slice-6 READY by 4.29 ns, and no code-centre conversion is late. The input bisected to slice 1's threshold in the same deck (1.2 uV bracket) decided before EARLY and converted to code 31. In the late bench (trial runs on the working tree, extracted slice) slices 1 and 2 swept to within 4 uV of their thresholds gave READY up to 5.9 ns after the falling edge at ss_cold and 2.7 ns at tt, every code within 1 LSB of the threshold code (ss_cold, tt).
-
-The register's late path (DEADLINE to the multiplexer output) takes 0.95 ns at ss_cold, which leaves the late flip-flop about 1.2 ns to resolve before the register edge (clkgen_register). The chains, the six added flip-flops and their wiring raise the bench power of clkgen_order from 31.5 to 48.2 uW at ss_cold and from 41.0 to 63.1 uW at tt, and sar_core grows from 1,150 to 1,450 MOSFETs, counting the kit cells' devices.
-
-EARLY before slice 5 at code 61
-   In the first timing run at ss_cold with the added code-centre inputs, slice 5 of the code-61 input decided 54 ps after EARLY, because the converter's gain error puts that input close to a slice-5 threshold (READY5 at 6.99 ns, against at most 6.40 ns for the other inputs). EARLY and DEADLINE were moved 0.35 ns later, and CKREG with them.
-
-Kit flip-flop slow to resolve at ss_cold
-   A bisection of the data edge against the clock edge of one sky130_fd_sc_hd__dfxtp_1 (trial decks on the kit netlist, the clock and data through 50 ohm, 5 fF on Q) gave clock-to-Q growing by 44 ps per e-fold of the arrival offset at tt and 21 ps at ff_hot, but by 0.2 to 0.4 ns at ss_cold, where the cell's high-threshold PMOS barely conduct at the metastable point. With CKREG 0.19 ns after CLK, the late flag had 0.39 ns to resolve. CKREG now rises 2.23 ns after CLK at ss_cold, which gives it about 1.2 ns, and still leaves about 9.5 ns of tracking at 40 MS/s.
-
-Search and record runs on different steps
-   The first late bench found each threshold with a 50 ps maximum step and recorded the sweep with 10 ps. At ss_cold slice 2 then decided 1 at 50 uV below the bracket, because the step moves the simulated threshold by tens of microvolts. The records now keep the search's step.
-
-Decisions flip within microvolts in the simulator
-   At reltol = 1e-4 the simulated decision flips between inputs about a microvolt apart, and a bisection at tt ended with READY only 0.3 ns later than at 2.7 mV from the threshold. With reltol = 1e-7 the same bisection moved the threshold by 27 uV. At ss_cold the slice follows its regeneration down to about 4 uV (READY 4.3 ns after the falling edge at 50 uV and 5.4 to 5.9 ns at 4 uV in the late bench), but a residue that reaches DEADLINE is well under a microvolt there and far smaller at tt and ff_hot, so no run of the late bench lands a decision at or past DEADLINE. The late path itself is checked in clkgen_register, with READY5 and READY6 held low through the deadline: the register then gives slice 5's threshold code.
-
-Slice bench run time
---------------------
-
-Operating point by gmin stepping
-   Plain Newton never found the operating point of six extracted slices within its 100 iterations, so every decision of the offset and model searches first spent them and then fell back on gmin stepping, and the operating point took about 45% of a decision (trial decisions at tt, extracted slice). The search sessions set noopiter and go to gmin stepping at once, which took 10% off a decision with the same result.
-
-Netlist load outside signoff
-   A plain ngspice took 26 s to expand the kit's device subcircuits of six extracted slices and the ladder, and the variable skywaterpdk brought that to 12 s. In signoff's environment (ngbehavior = hsa and ng_nomodcheck) the same load takes about 2 s with or without it, so trial runs of the slice benches must set that environment before their times mean anything.
-
-A long pwl vector refused by alter
-   ``alter @vgrid[pwl] = [ ... ]`` with about 1,200 numbers printed "alter: too many args." and the run went on with the old source, which no error scan of the benches sees. The train bench does not alter sources of that length.
-
-Breakpoints 1 ps apart cost nearly as much as a 1 ps step
-   A breakpoint grid 1 ps apart over the 0.57 ns of integration, with a 10 ps step elsewhere, gave 2,811 time points a decision of the train bench's centred pass against 3,514 for a 1 ps step over the whole 3.5 ns, because ngspice shortens the step after every breakpoint. Starting the decision 0.3 ns after its operating point in place of 2 ns, and stopping it 0.1 ns after the first pass's latest pre-regeneration point, gave 883 time points and the same pre-regeneration differentials to the last printed digit.
-
-Train histories on one time grid without breakpoints
-   The two histories of the train bench run as two copies of the fixture in one circuit. Without the 2 ps breakpoints through the last conversion, the copies share one time grid, yet the memory figure at tt came out 0.046 mV over twelve conversions and 0.098 mV over six (slice 6), against 0.020 mV with the breakpoints, while the drift figure stayed within 3%. The breakpoints stay.
-
-Register bench ended before the register edge
-   Once CKREG rose 2.23 ns after CLK at ss_cold, the last bits of clkgen_register rose after the end of its 28 ns run, and the bench stopped on a missing edge. The bench now centres the bits on the measured CKREG edge and runs for 31 ns.
-
-Equal mismatch draws in the slice fixture and the converter
------------------------------------------------------------
-
-The kit draws mismatch per instance in netlist order. The six slices are therefore the first instances of sar_core and of the slice fixture, so that a converter deck whose first instance is sar_core draws for each slice what the fixture drew with the same seed. A converter deck must then place the output buffers of board.inc after the converter. benches/draws.py holds the seeded header, the trim search of one draw and a probe that echoes the threshold shift drawn for each side of every slice's input pair. For seed 11 at tt the probe gave equal values in the fixture and in the converter for all six slices (signoff sim of a trial ripple bench, build/trimmed/ripple2_tt, schematic cells with the extracted slice).
-
-Test-mode signs do not show the draw
-   In that trial the search chose t = -5, -11, 4, -4, 11 and -1 for slices 1 to 6, with residuals of 1.445, 1.602, -0.977, 1.445, -0.195 and 0.195 mV. In six test-mode conversions of the converter at these codes (CAL high, inputs at vcm, no ripple, 5 ns tracking), slices 2 and 3 decided against the fixture's decision at zero input, and slice 1 alternated from one conversion to the next, although the draws were equal. The test-mode decision thus departs from the static threshold by more than 1.6 mV, about one fine step, so a sign check after a search cannot show whether the draws agree. The drawn input pairs are compared instead.
-
-Ripple record at the searched codes too long for its budget
-   The trial bench ran the search, the test-mode conversions and the 4 + 64 conversions with the ripple in one command. On the shared machine a conversion took more than 40 CPU-s. The first run at tt ended at the 60-minute limit, and the second was stopped after about 47 minutes to free the cores for a whole CI run, both before the record was written, so the ripple row has no figure at trimmed codes yet and the deck at code 0 remains the ripple bench.
-
-Threshold ripple in the model
-   The model bench takes each slice's threshold ripple from an .ac of the ladder and its loop from the board supply at 3.125 MHz, read on each slice's coarse and fine gate differentials at its chosen code, times the slice's trim gains there. The gains come from one coarse step and four fine steps around the slice's threshold, on the pre-regeneration differential. Each threshold then moves as a sinusoid at the ripple frequency with the measured phase. At tt (signoff sim of model, build/trimmed/model_tt) the searched codes of seeds 11 and 12 gave 0.004 to 0.071 mVpp, and the model's SNDR stayed at 37.25 dB. The extra deck costs about 55 s a draw.

@@ -93,12 +93,12 @@ The landed schematic was then reviewed from its netlists and from runs outside C
      - With slices 1 and 2 at full codes at ss_cold, the window taps sagged up to 16 mV over eight conversions, window A closed by about 6%, and the fine-gate differential of slice 1 moved 7.6 mV (about 0.5 mV at the input). The slice benches start from an operating point and see none of it.
      - serious
      - A MIM capacitor on every window tap, hold capacitors sized against the kick, and a train bench fired in the converter's order.
-     - train at tt, ss_cold and ff_hot (signoff sim, outside signoff run; signoff/pending: train_in_ci)
+     - train goals drift_mv and memory_mv at tt, ss_cold and ff_hot
    * - 14
      - With exactly 0 V at the input at ss_cold the codes alternated 32, 31, 32, 31, so each decision left a memory for the next.
      - serious
      - As 13.
-     - train (signoff sim, outside signoff run)
+     - train goal memory_mv
    * - 15
      - The sampler and the CDAC drivers left out their p-well to deep n-well junctions (about 17 fF a side in the sampler).
      - minor
@@ -118,7 +118,7 @@ The landed schematic was then reviewed from its netlists and from runs outside C
      - Low-threshold PMOS tap switches with their well on VDD are cut off at the low taps of window A (0.35 to 3.4 Mohm for 1 um at ss, 1.98 V and -40 C), so the hold node settles in microseconds, rectifies the kick, and a 12-conversion train shows only part of the drift.
      - serious
      - The switches' well is TW, tied to the string top, and the windows, switch sizes and hold capacitors are chosen for a hold time constant of at most 10 ns at the worst tap, corner and crossing. The train runs at least five time constants, and the tester waits five after each code change.
-     - slice_hold (project row hold_tau) at tt, ss_cold and ff_hot in signoff run and at the ten crossings (make crossings); train outside signoff run
+     - block bench slice_hold at every corner and crossing; train
    * - 19
      - LAD straps running from edge to edge would join window A of slice 1 to window B of slice 2 where the slices abut, and no trim would remain. Nothing checks the join, since sar_core is not drawn.
      - serious
@@ -129,103 +129,3 @@ The landed schematic was then reviewed from its netlists and from runs outside C
      - minor
      - The benches aim at 4 CPU-hours for a whole run, and the long whole-converter benches are listed first so that they start first.
      - doc/bench_times.rst
-
-Third round
------------
-
-The built design, with every row met in CI and the slice drawn and extracted, was reviewed from its netlists, benches and documents, and from runs outside CI on the extracted slice: DC inputs near both ends of the range, the trim at five more crossings, and the ladder, its loop and six slices at trimmed codes with the ripple on. Findings 21 to 31 come from those runs and readings, 32 to 37 from a reading of the revised plan by a reviewer who had no part in it. No limit of the specification was eased. The last column names the bench or test that now covers each finding, or says that none does yet.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 40 8 28 20
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - 21
-     - At 3.125 MHz the reference loop had almost no gain and its Miller capacitor held the pass gate to TOP, so the pass device was a diode from VDD. With the 30 mVpp ripple at tt, TOP moved 18.8 mVpp and a window B slice at full code saw 9.7 mVpp on its gate differentials, about 4 mVpp at its input. The ripple bench ran every slice at code 0, where the ripple is common-mode.
-     - serious
-     - The Miller capacitor reaches TOP through a 250 kohm lead resistor and a second 5 pF capacitor ties the pass gate to VDD, so the pass device stays a current source at the ripple frequency. A slice at full code now moves its threshold 0.33 to 0.40 mVpp.
-     - ladder_ripple (project row threshold_ripple) at tt, ss_cold and ff_hot in signoff run of signoff/sar.toml; ripple at tt, still with every slice at code 0 (signoff/pending: ripple_in_operation)
-   * - 22
-     - The drawn slices brought Cp to 139 to 146 fF, so the gain was 1.027 to 1.044 and the full scale 1.53 Vpp at ff_hot. A DC input at the centre of code 2 converted to code 0 at ff_hot.
-     - serious
-     - Cu sized at the cap-low corner from one table of gain, power, settling and droop, with the top-plate route estimated in sar_core. The table is written (design notes) and shows that the unit must grow about 1.75 times, which breaks the power row unless the slice's wiring is redrawn first. Not yet done.
-     - convert prints its fitted gain at every corner in signoff run; timing converts the centres of codes 0, 1, 2, 61, 62 and 63 at ss_cold; signoff/pending: sar_cdac_gain, sar_core_top_plate_route
-   * - 23
-     - A residue within microvolts of a slice's threshold delays its decision without bound, READY never fires the later slices, and the code is up to 31 LSB wrong when slice 1 hangs.
-     - serious
-     - sar_clkgen gives EARLY and DEADLINE from CONV, and sar_outreg (kit cells) captures READY1 to READY5 at EARLY and READY6 at DEADLINE, and gives a late conversion its late slice's threshold code.
-     - late (project row late_decision) at tt, ss_cold and ff_hot and timing at ss_cold in signoff run; no swept decision reached EARLY or DEADLINE (signoff/pending: late_past_deadline, sar_outreg_arbiter)
-   * - 24
-     - The timing bench's inputs sat at ideal code centres, which the gain error moves near thresholds close to full scale, so its margin was optimistic (4.08 ns near code 61 against 5.59 ns reported).
-     - minor
-     - Inputs at the centres of codes 1, 2, 61 and 62 are added, and at ss_cold one input is bisected to slice 1's threshold in the deck.
-     - timing at ss_cold in signoff run (4.60 ns in a trial run on the working tree)
-   * - 25
-     - Block benches loaded their blocks lighter than the converter: 3 fF on READY against 15 to 17 fF, and about 5 fF a slice on the top plates against 18 to 23 fF.
-     - minor
-     - slice_decision loads READY with the next fire gate and 10.7 fF of wire, and cdac_settle, cdac_cal and sample_track carry the extracted slices' input wiring (13.6 and 14.0 fF a slice) on the top plates.
-     - slice_decision, cdac_settle, cdac_cal and sample_track (signoff sim on the working tree); the slice fixture still has 3 fF (signoff/pending: slice_fixture_ready_load)
-   * - 26
-     - Budgets missed at crossings were not on signoff/pending, and doc/crossings.rst described an older slice.
-     - minor
-     - The crossings are rerun on the extracted slice and every miss goes on signoff/pending.
-     - make crossings with nine benches on the extracted slice (doc/crossings.rst); convert, train, clkgen_order, sample_ron and late not rerun (signoff/pending: crossings_partial)
-   * - 27
-     - TOP slewed at the amplifier's tail current over the Miller capacitor, so the trims were not valid for tens of microseconds after power-up, and nothing stated it.
-     - minor
-     - A tail of 1.0 uA with source degeneration, and a wake bench from VDD at 0 V.
-     - ladder_wake (project row ladder_wake) at tt, ss_cold and ff_hot in signoff run, and at the ten crossings (at most 31.0 us)
-   * - 28
-     - A whole CI run took 5.9 CPU-hours and 76 minutes on 8 cores, about three hours on 2 cores, and the three 64-conversion runs started last.
-     - serious
-     - The locked rows list the three 64-conversion runs first, and the slice searches run in one ngspice process each.
-     - README and doc/bench_times.rst (the whole run still exceeds 3 CPU-hours, signoff/pending: ci_cpu_budget)
-   * - 29
-     - The train and slice_hold goals were never measured in CI, since signoff runs only the benches that rows name.
-     - minor
-     - Project row hold_tau in signoff/sar.toml, with the goal kept on its figure. The train's rows wait for a cheaper train, because at about 30 CPU-min a corner and starting after every locked row it would end a whole run near CI's limit.
-     - slice_hold at tt, ss_cold and ff_hot in signoff run; train outside it (signoff/pending: train_in_ci)
-   * - 30
-     - make convert failed on a fresh clone, because it ran signoff on the drawn slice before the layout was built, and its pipe into tee hid the failure.
-     - minor
-     - convert depends on layout, recipes run with pipefail, and make tools checks klayout, magic and netgen.
-     - make convert on a clean clone with an empty HOME
-   * - 31
-     - On the extracted slice the trim bench at sf, 1.62 V, -40 C gave a largest fine step of 3.72 mV against 3 mV, at the fine-MSB transition of window B.
-     - serious
-     - The cause was the CONV rail running beside trim2b (1.3 fF), which kicked the fine-MSB switches' gates. CONV now takes a track among swinging nets (0.03 fF to trim2b), and the step is 2.13 mV there.
-     - trim at the ten crossings (doc/crossings.rst) and at tt, ss_cold and ff_hot in signoff run
-   * - 32
-     - A force that tips an undecided latch only moves the metastable residue, and the band undecided at the clock edge keeps its width.
-     - serious
-     - The logical deadline of finding 23 in place of an analog force.
-     - as 23
-   * - 33
-     - In test mode all six slices sit near their nulls at once and six slow decisions do not fit a 12.5 ns conversion phase.
-     - serious
-     - Test mode at 40 MS/s with a 5 ns tracking phase. Not yet done; CAL holds the late flag off in test mode.
-     - none yet (signoff/pending: testmode_clock); testmode at tt with a 50% clock in signoff run
-   * - 34
-     - The MIM unit follows the cap corner and Cp mostly does not, and the sampler's gain adds to the CDAC's, so a Cp / Cu window at typical cannot hold the gain within 1.5%.
-     - serious
-     - Cu sized at the cap-low corner from one table written before the cells change.
-     - the table in doc/design_notes.rst; signoff/pending: sar_cdac_gain
-   * - 35
-     - Holding TOP to 5% of the ripple needs a crossover near 40 MHz or hundreds of picofarads.
-     - serious
-     - The target is set from the ripple row: a slice at full code moves its threshold at most 1 mVpp, with the mechanism named (lead resistor and a capacitor from the pass gate to VDD, 5000 um2 of MIM in all).
-     - ladder_ripple, ladder_loop and ladder_wake at tt, ss_cold and ff_hot in signoff run
-   * - 36
-     - The kit draws mismatch per instance in netlist order, so a slice fixture and the whole converter on one seed give each slice a different draw.
-     - serious
-     - The six slices are the first instances of sar_core and of the slice fixture, and the model takes each slice's threshold ripple from an .ac of the ladder times its trim gains at its code.
-     - model at tt, ss_cold and ff_hot in signoff run; the ripple bench on searched codes has not completed a run (signoff/pending: ripple_in_operation)
-   * - 37
-     - The plan's own CPU aims summed to about 5.8 CPU-hours.
-     - serious
-     - A budget table by bench that sums to 180 CPU-minutes.
-     - README and doc/bench_times.rst; signoff/pending: ci_cpu_budget

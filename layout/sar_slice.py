@@ -336,14 +336,7 @@ for index, row_terms in enumerate(terminals):
         intervals.append((min(xs) - 0.2, max(xs) + 0.2, net))
     # pairs take tracks in mirrored order about the tail and the clock, whose tracks are drawn
     # symmetric about the axis, so both sides see the same neighbours
-    # the CONV rail takes the first track after the pairs, among swinging nets: on the last track
-    # it ran beside trim2b (1.3 fF), and its rising edge kicked the gates of the fine-MSB switches,
-    # which bent the fine step at fine code 4 by about 0.4 mV at sf, 1.62 V and -40 C
-    def order(item):
-        start, end, net = item
-        swinging_rail = net in RAILS & SWINGING and (start, end) == (0.0, width)
-        return (TRACK_RANK.get(net, len(TRACK_ORDER)), 0 if swinging_rail else 1 + (net in RAILS), item)
-    intervals.sort(key=order)
+    intervals.sort(key=lambda item: (TRACK_RANK.get(item[2], len(TRACK_ORDER)), item[2] in RAILS, item))
     # a ranked net shares a track only with its own group, so a pair never sits one track apart,
     # and one empty track separates the pairs from the rest, so the outer pair members see no neighbour
     tracks, track_of = [], {}

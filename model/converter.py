@@ -136,32 +136,15 @@ class Sampler:
 
 @dataclass(frozen=True)
 class Slices:
-    """Threshold of VTP - VTN for BIT = 1 of each decision, the rms noise of each, and the phasor
-    of each threshold per volt of supply ripple on the board."""
+    """Threshold of VTP - VTN for BIT = 1 of each decision, and the rms noise of each."""
     thresholds: tuple
     noise: tuple = (0.0,) * SLICES
-    ripple: tuple = (0j,) * SLICES
 
     def __post_init__(self):
         finite_vector("thresholds", self.thresholds, SLICES)
         finite_vector("comparator noise", self.noise, SLICES)
         if np.any(np.asarray(self.noise, dtype=float) < 0):
             raise ModelError("comparator noise is negative")
-        try:
-            waves = np.array(self.ripple, dtype=complex)
-        except (TypeError, ValueError):
-            raise ModelError("threshold ripple holds a value that is not a number") from None
-        if waves.shape != (SLICES,) or not np.all(np.isfinite(waves)):
-            raise ModelError(f"threshold ripple needs {SLICES} finite phasors")
-
-    def moved(self, supply):
-        """Thresholds at each sample, shape (samples, SLICES), for the board ripple given as its
-        phasor A exp(j w t), whose imaginary part is the ripple."""
-        phasor = np.asarray(supply, dtype=complex)
-        if not np.all(np.isfinite(phasor)):
-            raise ModelError("supply phasor is not finite")
-        waves = np.array(self.ripple, dtype=complex)
-        return np.asarray(self.thresholds, dtype=float) + np.imag(np.multiply.outer(phasor, waves))
 
 
 @dataclass(frozen=True)
@@ -180,13 +163,12 @@ class Converter:
         kt = BOLTZMANN * self.temperature
         return math.sqrt(kt / self.cdac.total("p") + kt / self.cdac.total("n"))
 
-    def convert(self, held, rng=None, supply=0j):
-        """Codes for held VTP - VTN values; rng adds each slice's noise, None leaves it out.
-        supply is the board ripple's phasor at each sample, which moves the thresholds."""
+    def convert(self, held, rng=None):
+        """Codes for held VTP - VTN values; rng adds each slice's noise, None leaves it out."""
         residue = np.array(held, dtype=float, ndmin=1)
         if not np.all(np.isfinite(residue)):
             raise ModelError("held input is not finite")
-        thresholds = self.slices.moved(np.broadcast_to(np.asarray(supply, dtype=complex), residue.shape)).T
+        thresholds = np.asarray(self.slices.thresholds, dtype=float)
         noise = np.asarray(self.slices.noise, dtype=float)
         codes = np.zeros(residue.shape, dtype=int)
         for k in range(1, SLICES + 1):

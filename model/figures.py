@@ -25,8 +25,8 @@ def sine_record(converter, points=RECORD, signal_bin=SIGNAL_BIN, level_dbfs=LEVE
     amplitude = converter.cdac.vref * 10 ** (level_dbfs / 20)
     times = np.arange(points) / sample_rate
     source = amplitude * np.sin(2 * np.pi * signal_bin * np.arange(points) / points + phase)
-    supply = ripple_vpp / 2 * np.exp(2j * np.pi * ripple_hz * times)
-    return converter.convert(converter.sample(source, supply.imag, rng), rng, supply)
+    ripple = ripple_vpp / 2 * np.sin(2 * np.pi * ripple_hz * times)
+    return converter.convert(converter.sample(source, ripple, rng), rng)
 
 
 def sndr(converter, rng=None, **record):

@@ -28,10 +28,9 @@ def sine_record(frequency, periods, phase_deg=0.0, code_shift=None):
 
 
 def test_convert_ideal_record_has_no_error():
-    codes, errors, worst, gain = convert.figures(sine_record(2.5e6, 19), VDD, VREF)
+    codes, errors, worst = convert.figures(sine_record(2.5e6, 19), VDD, VREF)
     assert len(codes) == 16
     assert worst == 0
-    assert gain == pytest.approx(1.0, abs=0.01)
 
 
 def test_convert_reports_largest_error_of_either_sign():
@@ -40,20 +39,6 @@ def test_convert_reports_largest_error_of_either_sign():
     assert plus[2] == 2
     assert minus[2] == 3
     assert list(minus[1]).index(-3) == 14
-
-
-@pytest.mark.parametrize("gain", [0.96, 1.04])
-def test_convert_prints_the_gain_of_the_record(gain):
-    def scaled(n):
-        time = n * PERIOD + PERIOD / 2 + 0.35e-9
-        vdiff = AMPLITUDE * np.sin(2 * np.pi * 2.5e6 * (time - PERIOD / 2))
-        return int(np.clip(np.floor(gain * vdiff / 0.025 + 32), 0, 63))
-
-    def vdiff(time):
-        return AMPLITUDE * np.sin(2 * np.pi * 2.5e6 * (time - PERIOD / 2))
-
-    record = converter_record(vdiff, scaled, 19)
-    assert convert.figures(record, VDD, VREF)[3] == pytest.approx(gain, abs=0.01)
 
 
 def test_convert_skips_the_first_two_conversions():
@@ -91,7 +76,7 @@ def timing_record(decision_delays):
 
 
 def test_timing_margins_and_codes():
-    delays = [9e-9, 8e-9, 7e-9, 10e-9, 9.5e-9] + [8e-9] * (len(timing.CODES) - 5)
+    delays = [9e-9, 8e-9, 7e-9, 10e-9, 9.5e-9, 8e-9, 8e-9, 8e-9]
     codes, margins, errors = timing.figures(timing_record(delays), VDD, VREF)
     assert list(codes) == timing.CODES
     assert not any(errors)
@@ -99,8 +84,8 @@ def test_timing_margins_and_codes():
 
 
 def test_timing_worst_margin_in_either_order():
-    forward = [7e-9] * (len(timing.CODES) - 1) + [10.2e-9]
-    backward = [10.2e-9] + [7e-9] * (len(timing.CODES) - 1)
+    forward = [7e-9] * 7 + [10.2e-9]
+    backward = [10.2e-9] + [7e-9] * 7
     for delays in (forward, backward):
         assert min(timing.figures(timing_record(delays), VDD, VREF)[1]) == pytest.approx(2.4e-9, abs=1e-12)
 

@@ -56,26 +56,3 @@ def test_garbled_figures_line_fails():
 def test_escaped_bar_stays_inside_its_cell():
     rows = crossings.row_table("| Row | Limit |\n|---|---|\n| largest \\|code\\| | at most 1 |\n")
     assert rows[1] == ["largest \\|code\\|", "at most 1"]
-
-
-FAILED_LOG = LOG + (
-    "trim ff_hot_rchigh: the command of bench trim had not finished after 20 minutes "
-    "(patience = 3 triples every time-out); see build/crossings/spec/trim/ff_hot_rchigh/command.log\n")
-
-
-def test_failed_run_is_kept_with_its_message():
-    figures, failed = crossings.read_log(FAILED_LOG)
-    assert ("trim", "ff_hot_rchigh") not in figures
-    assert failed["trim", "ff_hot_rchigh"].startswith("the command of bench trim had not finished")
-    text = crossings.document("make crossings", "2026-12-21", ["ss_hot", "ff_hot_rchigh"], FAILED_LOG, TABLE,
-                              [("trim", "ff_hot_rchigh"), ("convert", "ss_hot")])
-    assert "Runs that failed" in text
-    assert "``trim`` at ff_hot_rchigh\n   the command of bench trim had not finished" in text
-    assert "* ``convert`` at ss_hot" in text
-    assert "* ``trim`` at ff_hot_rchigh" not in text
-
-
-def test_figures_line_after_a_failure_still_read():
-    figures, failed = crossings.read_log(FAILED_LOG)
-    assert figures["trim", "ss_hot"][0] == ("range_mv", "61.2")
-    assert len(failed) == 1

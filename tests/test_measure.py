@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gauge.measure import code_errors, decision_margins, fitted_gain, max_code_error, mean_power
+from gauge.measure import code_errors, decision_margins, max_code_error, mean_power
 from gauge.waveform import WaveformError
 from synthetic import PERIOD, VDD, VREF, clock_edges, ramp_wave, STEP
 
@@ -85,44 +85,3 @@ def test_decision_margins_double_decision_fails():
     time, clock, positive, negative = decision_record([(8e-9, 1), (9e-9, 1)])
     with pytest.raises(WaveformError):
         decision_margins(time, clock, positive, positive, VDD)
-
-
-def quantized(gain, offset_lsb, vdiff):
-    return np.clip(np.floor(gain * vdiff / 0.025 + 32 + offset_lsb), 0, 63)
-
-
-@pytest.mark.parametrize("gain", [0.97, 1.03, 2.0, 0.5])
-def test_fitted_gain_of_known_slope(gain):
-    ramp = np.linspace(-0.35, 0.35, 201)
-    assert fitted_gain(ramp, quantized(gain, 0.4, ramp), VREF) == pytest.approx(gain, rel=0.003)
-
-    # a 16-point sine, as in convert, carries about 1% of quantization error in its slope
-    sine = 0.35 * np.sin(2 * np.pi * np.arange(16) / 16 + 0.3)
-    assert fitted_gain(sine, quantized(gain, 0.4, sine), VREF) == pytest.approx(gain, rel=0.02)
-
-
-def test_fitted_gain_sign_and_offset():
-    vdiff = np.linspace(-0.5, 0.5, 41)
-    assert fitted_gain(vdiff, quantized(1.0, 3.0, vdiff), VREF) == pytest.approx(1.0, abs=0.005)
-    assert fitted_gain(vdiff, 63 - quantized(1.0, 0.0, vdiff), VREF) == pytest.approx(-1.0, abs=0.005)
-
-
-def test_fitted_gain_leaves_out_clipped_codes():
-    # at 1.2 times full scale the clipped tops would flatten a plain fit
-    vdiff = 0.96 * np.sin(2 * np.pi * np.arange(64) * 7 / 64)
-    assert fitted_gain(vdiff, quantized(1.0, 0.0, vdiff), VREF) == pytest.approx(1.0, abs=0.01)
-
-
-def test_fitted_gain_rejects_short_or_bad_records():
-    vdiff = np.linspace(-0.5, 0.5, 41)
-    codes = quantized(1.0, 0.0, vdiff)
-    with pytest.raises(ValueError):
-        fitted_gain(vdiff[:5], codes[:5], VREF)
-    with pytest.raises(ValueError):
-        fitted_gain(np.full(20, 0.1), np.full(20, 36.0), VREF)
-    with pytest.raises(ValueError):
-        fitted_gain(vdiff, codes[:-1], VREF)
-    bad = codes.copy()
-    bad[3] = np.nan
-    with pytest.raises(ValueError):
-        fitted_gain(vdiff, bad, VREF)

@@ -147,28 +147,11 @@ def test_sampler_fit_recovers_a_known_sampler():
     assert fitted.mixing == pytest.approx(known.mixing, rel=2e-2)
 
 
-# bit input: (plate, half it moves, sign of the charge into that plate) when it rises
-BIT_MOVES = {
-    "swp1": [("n", "n1", +1)],
-    "swn1": [("p", "p1", +1)],
-    **{f"swp{k}": [("p", f"p{k}h", -1), ("n", f"n{k}l", +1)] for k in range(2, 6)},
-    **{f"swn{k}": [("n", f"n{k}h", -1), ("p", f"p{k}l", +1)] for k in range(2, 6)},
-}
-
-
 def test_halves_from_the_charges_of_a_cdac_run():
-    # every half a little off its nominal size, by an amount of its own
-    known = {name: UNITS[name] * 32.8e-15 * (1 + 0.003 * index) for index, name in enumerate(HALVES)}
-    lines = []
-    for pin, moves in BIT_MOVES.items():
-        charges = {plate: 3e-16 for plate in "pn"}
-        for plate, half, sign in moves:
-            charges[plate] = sign * VREF * known[half]
-        lines += [f"q{plate}_{pin} = {charge:.6E}" for plate, charge in charges.items()]
-    halves = halves_of(printed_values("\n".join(lines) + "\n", CHARGE_NAMES), VREF)
+    halves = halves_of(printed_values((CASES / "model_charges.log").read_text(), CHARGE_NAMES), VREF)
     assert set(halves) == set(HALVES)
     for name in HALVES:
-        assert halves[name] == pytest.approx(known[name], rel=1e-6)
+        assert halves[name] / UNITS[name] == pytest.approx(32.8e-15, rel=0.01)
 
 
 def test_parasitics_from_a_known_matrix():
@@ -284,30 +267,3 @@ def test_missing_or_garbled_noise_run_fails(monkeypatch, text):
     monkeypatch.setattr(benches.model, "simulate", lambda corner, name, run: text)
     with pytest.raises((BenchError, ModelError)):
         excess_noise_factors(NOISE_CORNER, NOISE_LANES)
-
-
-def test_threshold_ripple_moves_a_decision_with_its_phase():
-    # slice 1's threshold follows 0.01 V per volt of board ripple, in phase with it
-    wave = (0.01,) + (0j,) * 5
-    converter = Converter(ideal().cdac, Slices((0.0,) * 6, ripple=wave))
-    held = [1e-4]
-    assert converter.convert(held, supply=0.015j)[0] < 32
-    assert converter.convert(held, supply=-0.015j)[0] >= 32
-    assert converter.convert(held)[0] >= 32
-    # a quarter period late, the same ripple moves the threshold at the real phasor instead
-    quadrature = Converter(ideal().cdac, Slices((0.0,) * 6, ripple=(0.01j,) + (0j,) * 5))
-    assert quadrature.convert(held, supply=0.015j)[0] >= 32
-    assert quadrature.convert(held, supply=0.015)[0] < 32
-    assert quadrature.convert(held, supply=-0.015)[0] >= 32
-
-
-def test_threshold_ripple_costs_sndr():
-    still = ideal()
-    rippled = Converter(still.cdac, Slices((0.0,) * 6, ripple=(1.0,) * 6))
-    assert sndr(rippled) < sndr(still) - 3
-
-
-@pytest.mark.parametrize("wave", [(0j,) * 5, (0j,) * 7, (0j, 0j, complex("nan"), 0j, 0j, 0j), ("x",) * 6])
-def test_bad_threshold_ripple_fails(wave):
-    with pytest.raises(ModelError):
-        Slices((0.0,) * 6, ripple=wave)

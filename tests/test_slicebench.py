@@ -1,11 +1,6 @@
-import sys
-import textwrap
-
 import pytest
 
-import benches.slicebench
-from benches.slicebench import (BenchError, Corner, Lane, Session, bisection, bit_of, code_bits, neighbour_includes,
-                                records, threshold)
+from benches.slicebench import BenchError, Corner, Lane, bit_of, code_bits, neighbour_includes, records, threshold
 from benches.trim import figures, fit, table_codes
 
 CORNER = Corner(header=None, netlist=None, folder=None, vdd=1.8, vref=0.8, vcm=0.9, rsrc=50, rpkg=0.5, lpkg=2e-9)
@@ -83,76 +78,6 @@ def test_records_reject_garbled_rows():
     assert rows == {("t3", "a"): [1.7, 1.8]}
     with pytest.raises(BenchError):
         records("decision t3 a 1.7 nan?\n", "decision")
-
-
-@pytest.mark.parametrize("word", ["nan", "NaN", "inf", "-inf", "1e999"])
-def test_records_reject_values_that_are_not_finite(word):
-    with pytest.raises(BenchError):
-        records(f"decision t3 a {word} 1.8\n", "decision")
-    with pytest.raises(BenchError):
-        records(f"bisection residual a -0.001 {word}\n", "bisection")
-
-
-@pytest.mark.parametrize("row", [[float("nan"), 1.8], [float("nan"), float("nan")]])
-def test_nan_decision_is_no_bit(row):
-    with pytest.raises(BenchError):
-        bit_of(row, CORNER, "x")
-
-
-def test_bisection_takes_each_lane_its_own_ends():
-    lines = bisection(CORNER, LANES, {"a": -0.005, "b": 0.0}, {"a": 0.0, "b": 0.005}, 2, "residual")
-    assert "set loa = -0.005" in lines and "set hia = 0.0" in lines
-    assert "set lob = 0.0" in lines and "set hib = 0.005" in lines
-    lines = bisection(CORNER, LANES, -0.1, 0.1, 2, "untrimmed")
-    assert "set loa = -0.1" in lines and "set hib = 0.1" in lines
-
-
-STUB = textwrap.dedent("""
-    import sys
-    for line in sys.stdin:
-        line = line.strip()
-        if line.startswith("echo "):
-            print(line[5:].strip('"'), flush=True)
-        elif line == "boom":
-            print("Error: no such vector", flush=True)
-        elif line == "die":
-            sys.exit(3)
-        elif line == "quit":
-            sys.exit(0)
-        else:
-            print(f"ngspice 1 -> {line}", flush=True)
-""")
-
-
-@pytest.fixture
-def stub_session(tmp_path, monkeypatch):
-    stub = tmp_path / "stub.py"
-    stub.write_text(STUB)
-    monkeypatch.setattr(benches.slicebench, "NGSPICE", (sys.executable, str(stub)))
-    corner = Corner(header=None, netlist=None, folder=tmp_path / "run", vdd=1.8, vref=0.8, vcm=0.9, rsrc=50, rpkg=0.5,
-                    lpkg=2e-9)
-    return lambda: Session(corner, "stub", "* stub deck\n.end\n")
-
-
-def test_session_returns_each_step_output(stub_session):
-    with stub_session() as session:
-        assert records(session.run(['echo "decision t1 a 1.7 1.8"']), "decision") == {("t1", "a"): [1.7, 1.8]}
-        second = session.run(['echo "decision t2 a -1.7 1.8"', "tran 50p 2.2n"])
-        assert records(second, "decision") == {("t2", "a"): [-1.7, 1.8]}
-        assert "t1" not in second
-    assert "decision t2 a" in (session.path.parent / "stub.log").read_text()
-
-
-def test_session_error_line_fails(stub_session):
-    with pytest.raises(BenchError):
-        with stub_session() as session:
-            session.run(["boom"])
-
-
-def test_session_that_ends_early_fails(stub_session):
-    with pytest.raises(BenchError):
-        with stub_session() as session:
-            session.run(["die"])
 
 
 def test_unfinished_decision_fails():

@@ -4,13 +4,12 @@ import numpy as np
 import pytest
 
 from benches.slice_hold import decay_time, tap_of
-from benches.slicebench import BenchError, Corner, Lane, records, threshold
-from benches.train import (CONVERSIONS, EDGE_NS, GATES, centred, conversion_start, differentials, drift,
-                           full_code, gain, last_decision, latest_crossing, memory, train_fixture, trim_gain, worst)
+from benches.slicebench import BenchError, Lane, records, threshold
+from benches.train import (CONVERSIONS, EDGE_NS, GATES, centred, conversion_start, differentials, drift, full_code,
+                           gain, last_decision, memory, trim_gain, worst)
 from gauge.waveform import WaveformError
 
 VDD = 1.8
-CORNER = Corner(header=None, netlist=None, folder=None, vdd=VDD, vref=0.8, vcm=0.9, rsrc=50, rpkg=0.5, lpkg=2e-9)
 PRE_GAIN = -3.2
 LANE = Lane("1", "A", 0.9)
 DC_GATES = [0.911, 1.104, 0.911, 1.104]
@@ -132,41 +131,6 @@ def test_last_decision_known_answer():
     assert pre_value == pytest.approx(-0.06, rel=1e-3)
     assert previous == 1
     assert last_decision(train_record(previous=0)[0], LANE, VDD)[2] == 0
-
-
-def test_last_decision_of_a_named_copy():
-    data, _ = train_record(previous=0)
-    copied = {("time" if key == "time" else f"{key}_zeros"): value for key, value in data.items()}
-    assert last_decision(copied, LANE, VDD, "_zeros")[2] == 0
-    with pytest.raises(WaveformError):
-        last_decision(copied, LANE, VDD, "_ones")
-
-
-def test_latest_crossing_and_its_checks():
-    lanes = [LANE, Lane("2", "B", 1.1)]
-    output = "cross lo 1 0.81e-09\ncross hi 1 0.79e-09\ncross lo 2 0.952e-09\ncross hi 2 0.95e-09\n"
-    assert latest_crossing(output, lanes, 1.8) == pytest.approx(0.952)
-    # a failed measure keeps the 1 s it was given
-    with pytest.raises(BenchError):
-        latest_crossing(output.replace("0.952e-09", "1"), lanes, 1.8)
-    with pytest.raises(BenchError):
-        latest_crossing(output, lanes, 0.9)
-    with pytest.raises(BenchError):
-        latest_crossing("cross lo 1 0.81e-09\ncross hi 1 0.79e-09\ncross lo 2 0.952e-09\n", lanes, 1.8)
-    with pytest.raises(BenchError):
-        latest_crossing("", lanes, 1.8)
-
-
-def test_each_history_gets_its_own_copy():
-    lanes = [LANE, Lane("2", "B", 1.1)]
-    sources = {"1": ("pwl(0 0.91 1n 0.91)", "pwl(0 0.89 1n 0.89)"), "2": ("1.11", "1.09")}
-    text = train_fixture(CORNER, lanes, {"ones": sources, "zeros": sources})
-    assert text.count(".subckt train_copy inp1s inn1s inp2s inn2s") == 1
-    assert "xones inp1s_ones inn1s_ones inp2s_ones inn2s_ones train_copy" in text
-    assert "xzeros inp1s_zeros inn1s_zeros inp2s_zeros inn2s_zeros train_copy" in text
-    assert "vinp2_zeros inp2s_zeros 0 1.11" in text
-    body = text[:text.index(".ends")]
-    assert "vinp1 " not in body and "vconv " in body and "xlad " in body
 
 
 def test_last_decision_without_fire_fails():

@@ -85,10 +85,6 @@ xcn4 0 vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn5 0 vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn6 0 vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* the six extracted slices' input wiring, 13.6 ff on VTP and 14.0 ff on VTN each
-cwtp vtp 0 81.6f
-cwtn vtn 0 84f
-
 * corner values for the measures
 vpcu pcu 0 {cu}
 vpvdd pvdd 0 {vdd}

@@ -1,4 +1,4 @@
-* sar_outreg setup, clock to q and late path behind sar_clkgen
+* sar_outreg setup and clock to q behind sar_clkgen
 
 .param shift=0
 .param tedge=25.65n
@@ -13,7 +13,7 @@ xdecap vdd vref 0 sar_decap
 
 Vclk clksrc 0 pulse(0 {vdd} 0.5n 300p 300p 12.2n 25n)
 Rclk clksrc clk {rsrc}
-xclk clk trk conv ckreg deadline early vdd 0 sar_clkgen
+xclk clk trk conv ckreg vdd 0 sar_clkgen
 Cltrk trk 0 40f
 Clconv conv 0 40f
 
@@ -32,12 +32,7 @@ Rb5 b5s b5 {rsrc}
 Rb6 b6s b6 {rsrc}
 
 * o1 is dout5, the msb, captured from b1
-* slices 5 and 6 ready, or both late in the last run
-Vr6 r6s 0 {vdd}
-Vr5 r5s 0 {vdd}
-Rr6 r6s r6 {rsrc}
-Rr5 r5s r5 {rsrc}
-xreg b6 b5 b4 b3 b2 b1 r6 r5 vdd vdd vdd vdd 0 deadline early ckreg o1 o2 o3 o4 o5 o6 vdd 0 sar_outreg
+xreg b6 b5 b4 b3 b2 b1 ckreg o1 o2 o3 o4 o5 o6 vdd 0 sar_outreg
 xq5 o1 0 0 vdd vdd q5 sky130_fd_sc_hd__buf_1
 xq4 o2 0 0 vdd vdd q4 sky130_fd_sc_hd__buf_1
 xq3 o3 0 0 vdd vdd q3 sky130_fd_sc_hd__buf_1
@@ -46,21 +41,15 @@ xq1 o5 0 0 vdd vdd q1 sky130_fd_sc_hd__buf_1
 xq0 o6 0 0 vdd vdd q0 sky130_fd_sc_hd__buf_1
 
 .control
-save clk ckreg deadline b1 b2 b3 b4 b5 b6 o1 o2 o3 o4 o5 o6 vbrd xreg.late xreg.next0
+save clk ckreg b1 b2 b3 b4 b5 b6 o1 o2 o3 o4 o5 o6 vbrd
 let setup_ps = 1e6
 let fail_ps = -1e6
 let clk_to_q_ps = 0
 let ckreg_ps = 0
-
-* the bits move around the register edge, which comes a fixed delay after the clock
-tran 5p 31n
-let vh = 0.5*v(vbrd)[0]
-meas tran t_edge when v(ckreg)=$&vh rise=1 td=20n
-alterparam tedge = $&t_edge
 foreach step 0 20e-12 40e-12 60e-12 80e-12
   alterparam shift = $step
   reset
-  tran 5p 31n
+  tran 5p 28n
   let vh = 0.5*v(vbrd)[0]
   meas tran t_clk when v(clk)=$&vh rise=1 td=20n
   meas tran t_ck when v(ckreg)=$&vh rise=1 td=20n
@@ -68,7 +57,7 @@ foreach step 0 20e-12 40e-12 60e-12 80e-12
 
   foreach k 1 2 3 4 5 6
     meas tran t_bit when v(b$k)=$&vh rise=1 td=20n
-    meas tran v_out find v(o$k) at=30.5n
+    meas tran v_out find v(o$k) at=27.5n
     let margin = (t_ck - t_bit)*1e12
     if v_out > vh
       if margin < setup_ps
@@ -84,36 +73,10 @@ foreach step 0 20e-12 40e-12 60e-12 80e-12
   end
 end
 
-* slices 5 and 6 late, every bit 1: the register must take slice 5's threshold code, 111110
-alterparam shift = -2n
-reset
-alter vr5 dc = 0
-alter vr6 dc = 0
-tran 5p 31n
-let vh = 0.5*v(vbrd)[0]
-meas tran t_deadline when v(deadline)=$&vh rise=1 td=20n
-meas tran t_late when v(xreg.late)=$&vh rise=1 td=20n
-meas tran t_next when v(xreg.next0)=$&vh fall=1 td=20n
-meas tran t_ck when v(ckreg)=$&vh rise=1 td=20n
-meas tran v_msb find v(o5) at=30.5n
-meas tran v_lsb find v(o6) at=30.5n
-let late_path_ps = (t_next - t_deadline)*1e12
-let late_slack_ps = (t_ck - t_next)*1e12 - setup_ps
-let ckreg_after_deadline_ps = (t_ck - t_deadline)*1e12
-if v_msb > vh and v_lsb < vh
-  let late_ok = 1
-else
-  let late_ok = 0
-end
-
 * the setup lies between the last failing and the first passing margin
 echo "register_setup_pass_ps = $&setup_ps"
 echo "register_setup_fail_ps = $&fail_ps"
 echo "register_clk_to_q_ps = $&clk_to_q_ps"
 echo "register_ckreg_after_clk_ps = $&ckreg_ps"
-echo "register_ckreg_after_deadline_ps = $&ckreg_after_deadline_ps"
-echo "register_late_path_ps = $&late_path_ps"
-echo "register_late_slack_ps = $&late_slack_ps"
-echo "register_late_ok = $&late_ok"
 .endc
 .end

@@ -19,7 +19,7 @@ vclk clkb 0 pwl(0 0 2.5n 0 2.8n {vdd} 15n {vdd} 15.3n 0 27.5n 0 27.8n {vdd} 400n
 + 412.5n 0 412.8n {vdd} 425n {vdd} 425.3n 0 437.5n 0 437.8n {vdd} 450n {vdd} 450.3n 0
 + 462.5n 0 462.8n {vdd} 475n {vdd} 475.3n 0 487.5n 0 487.8n {vdd})
 rclk clkb clk {rsrc}
-xclk clk trk conv ckreg deadline early vdd 0 sar_clkgen
+xclk clk trk conv ckreg vdd 0 sar_clkgen
 cconv conv 0 40f
 cckreg ckreg 0 15f
 

@@ -25,7 +25,7 @@ rinn innb vinn {rsrc}
 * clock through the clock generator, trk falls at 25 ns and every period after
 vclk clkb 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {ttrk-tedge} {tper})
 rclk clkb clk {rsrc}
-xclk clk trk conv ckreg deadline early vdd 0 sar_clkgen
+xclk clk trk conv ckreg vdd 0 sar_clkgen
 cconv conv 0 40f
 cckreg ckreg 0 15f
 vitrk trk trks 0
@@ -51,10 +51,6 @@ xcn3 0 vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn4 0 vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn5 0 vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn6 0 vtn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* the six extracted slices' input wiring, 13.6 ff on VTP and 14.0 ff on VTN each
-cwtp vtp 0 81.6f
-cwtn vtn 0 84f
 
 * corner values for the measures
 vpvdd pvdd 0 {vdd}

@@ -41,22 +41,15 @@ xsa vtpa vtna conv conv readya swpa swna bita lo lo lo lo lo lo lo
 xsb vtpb vtnb conv conv readyb swpb swnb bitb lo lo lo lo lo lo lo
 + ladb14 ladb13 ladb12 ladb11 ladb10 ladb9 ladb8 ladb7 ladb6 ladb5 ladb4 ladb3 ladb2 ladb1 ladb0 top vdd 0 sar_slice
 
-* cdac predriver inputs and wires, flip-flop pins and wires
-* next slice's fire gates, its drawn fire wire (5.7 ff) and the wire between slices (5 ff)
+* cdac predriver inputs and wires, flip-flop pins and wires, next fire gates
 cswpa swpa 0 30f
 cswna swna 0 30f
 cbita bita 0 12f
-xfpa fba readya vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfna fba readya kma 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xfka kma conv 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-crdya readya 0 10.7f
+crdya readya 0 3f
 cswpb swpb 0 30f
 cswnb swnb 0 30f
 cbitb bitb 0 12f
-xfpb fbb readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfnb fbb readyb kmb 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xfkb kmb conv 0 0 sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-crdyb readyb 0 10.7f
+crdyb readyb 0 3f
 
 .save v(conv) v(swpa) v(swna) v(readya) v(swpb) v(swnb) v(readyb)
 .tran 10p 16n
