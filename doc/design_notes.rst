@@ -232,3 +232,12 @@ Stale flow reports
 
 KLayout DRC on four threads
    The platform's KLayout deck for sky130hd sets four threads, against the one that every run on the shared cores gets. The flow bench writes a copy with one thread into its run folder and passes it to the flow.
+
+Changes taken back out
+----------------------
+
+Convert at ff_hot broke with three changes together
+   Commits f78b474 to 388561e added a deadline for late decisions (EARLY and DEADLINE from sar_clkgen, a register of kit cells that gives a late slice's threshold code), a reference loop whose pass gate follows VDD at the ripple frequency (a 5 pF Miller capacitor through a 250 kohm lead resistor, 5 pF from the pass gate to VDD), and a slice layout with the CONV rail moved off the fine-MSB bit wire. With all three, convert at ff_hot gave 2 LSB at the negative peak of the record (code 1 for an ideal 3), against 1 LSB before. signoff sim runs of convert at ff_hot on copies of the tree gave 2 LSB with the earlier layout, 2 LSB with the earlier clock generator, register and core, and 3 LSB with the earlier reference loop, while the tree of a40b81f gave 1 LSB, so no single change was the cause. With a converter gain of about 1.04 at ff_hot that sample sits near a code edge, and small shifts of the slices' thresholds move it across. The changes were taken back out of the tree and stay in the history, and the gain (the unit capacitor and the slice's input wiring) must be closed before they return.
+
+Fine step bent at fine code 4 at a crossing
+   The trim bench on the extracted slice at sf, 1.62 V and -40 C gave a largest fine step of 3.35 mV against the 3 mV limit, in window B between fine codes 3 and 4. Decisions swept across codes 2 to 5 gave steps of 1.83, 2.29 and 1.91 mV, so the bend was real. Trial runs on copies of the extracted netlist traced it to the fine-MSB bit wires: without the couplings of TRIM2 and trim2b the step was 1.79 mV, and without the 1.3 fF between trim2b and CONV alone 2.04 mV. The CONV rail ran edge to edge beside trim2b, so each rising CONV edge kicked the gates of the fine-MSB tap switches, and those that were on passed the kick into the fine hold nodes. Moving CONV to the first track after the pairs (0.03 fF to trim2b, commit f78b474) gave 2.13 mV there in a trial run of the trim bench, but that layout is among the changes taken back out above, so the miss stands.
