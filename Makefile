@@ -25,7 +25,7 @@ tools:
 # one conversion record at typical, codes printed
 convert: setup tools layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt | tee build/convert.tt.log
-	@grep -h '^codes\|^gain' build/signoff/sar.sim.convert/spec/convert/tt/*.log
+	@grep -h '^codes' build/signoff/sar.sim.convert/spec/convert/tt/*.log
 
 # drawn slice, build/gds/sar_slice.gds
 .PHONY: layout picture
