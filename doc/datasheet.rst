@@ -239,7 +239,7 @@ The characterization table gives each figure at the three signoff corners: tt, s
      - ladder_loop
    * - Last decision to next sampling edge, 40 MS/s
      - -
-     - 5.59 ns
+     - 5.59 ns at the code centres 0, 15, 16, 31, 32, 47, 48 and 63; an input nearer a code edge leaves less
      - -
      - at least 2 ns
      - extracted slice

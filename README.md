@@ -32,7 +32,7 @@ The view says where a figure comes from: the extracted slice (the drawn comparat
 | trim range, slice configuration | 59.4 mV | at least 50 mV | extracted slice | ff_hot (60.7 at tt, 62.7 at ss_cold) | signoff/sar_slice.toml, trim |
 | DRC errors and LVS of the drawn slice | 0, match | 0, match | layout | | signoff/sar_slice.toml |
 | phase margin of the ladder's reference loop | 68.7 deg | at least 60 deg | schematic loop, extracted slices as load | ff_hot (71.0 at tt, 74.3 at ss_cold) | signoff/sar.toml, ladder_loop |
-| last decision to next sampling edge, 40 MS/s | 5.59 ns | at least 2 ns | extracted slice | ss_cold | signoff/sar.toml, timing |
+| last decision to next sampling edge, 40 MS/s | 5.59 ns at the code centres 0, 15, 16, 31, 32, 47, 48 and 63; an input nearer a code edge leaves less | at least 2 ns | extracted slice | ss_cold | signoff/sar.toml, timing |
 | last decision to next sampling edge, 50 MS/s (stretch) | 5.60 ns | at least 2 ns | extracted slice | tt | signoff/sar.toml, timing50 |
 | spur from 30 mVpp supply ripple | -47.9 dBFS | at most -44 dBFS | extracted slice | tt | signoff/sar.toml, ripple |
 | power from VDD and VREF at 40 MS/s | 561 uW | at most 600 uW | extracted slice | tt | signoff/sar.toml, power |
