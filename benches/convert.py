@@ -6,7 +6,7 @@ from gauge.waveform import conversions, read_wrdata
 
 
 def figures(data, vdd, vref):
-    sampled, vdiff, codes = conversions(data, vdd, skip=2, count=16)
+    sampled, vdiff, codes = conversions(data, vdd, skip=2, count=64)
     errors = code_errors(vdiff, codes, vref)
     return codes, errors, int(max(abs(errors)))
 

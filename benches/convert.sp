@@ -1,9 +1,11 @@
-convert: whole converter, 2 + 16 conversions of a 2.5 MHz sine at -1 dBFS
+convert: whole converter, 2 + 64 conversions of a 2.53125 MHz sine at -1 dBFS
 .include cells/sar_core.sp
 .include benches/board.inc
 .include benches/dut.inc
 
-.param period=25n fin=2.5meg amp={0.8*0.891251} phase=0 ripple_on=0
+* 2.53125 MHz is 81/1280 of the clock, so the 64 conversions sample 64 different phases and
+* every code edge near the peaks is met at some distance
+.param period=25n fin=2.53125meg amp={0.8*0.891251} phase=0 ripple_on=0
 
 * differential sine around vcm through the source resistance
 vsp vsp 0 dc {vcm} sin({vcm} {amp/2} {fin} {period/2} 0 {phase})
@@ -13,7 +15,7 @@ rsn vsn inn {rsrc}
 
 .control
 save v(clk) v(xc.trk) v(vsp) v(vsn) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
-tran 20p 476n 0 50p
+tran 20p 1676n 0 50p
 let trk = v(xc.trk)
 let clk = v(clk)
 let vsp = v(vsp)

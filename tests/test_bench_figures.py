@@ -28,27 +28,27 @@ def sine_record(frequency, periods, phase_deg=0.0, code_shift=None):
 
 
 def test_convert_ideal_record_has_no_error():
-    codes, errors, worst = convert.figures(sine_record(2.5e6, 19), VDD, VREF)
-    assert len(codes) == 16
+    codes, errors, worst = convert.figures(sine_record(2.53125e6, 67), VDD, VREF)
+    assert len(codes) == 64
     assert worst == 0
 
 
 def test_convert_reports_largest_error_of_either_sign():
-    plus = convert.figures(sine_record(2.5e6, 19, code_shift=lambda n: 2 if n == 5 else 0), VDD, VREF)
-    minus = convert.figures(sine_record(2.5e6, 19, code_shift=lambda n: -3 if n == 16 else 0), VDD, VREF)
+    plus = convert.figures(sine_record(2.53125e6, 67, code_shift=lambda n: 2 if n == 5 else 0), VDD, VREF)
+    minus = convert.figures(sine_record(2.53125e6, 67, code_shift=lambda n: -3 if n == 16 else 0), VDD, VREF)
     assert plus[2] == 2
     assert minus[2] == 3
     assert list(minus[1]).index(-3) == 14
 
 
 def test_convert_skips_the_first_two_conversions():
-    shifted = sine_record(2.5e6, 19, code_shift=lambda n: 5 if n < 2 else 0)
+    shifted = sine_record(2.53125e6, 67, code_shift=lambda n: 5 if n < 2 else 0)
     assert convert.figures(shifted, VDD, VREF)[2] == 0
 
 
 def test_convert_rejects_short_record():
     with pytest.raises(WaveformError):
-        convert.figures(sine_record(2.5e6, 10), VDD, VREF)
+        convert.figures(sine_record(2.53125e6, 66), VDD, VREF)
 
 
 def timing_record(decision_delays):
