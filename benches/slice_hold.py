@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from benches.slicebench import OPTIONS, TAPS, TRIM_BITS, BenchError, Corner, code_bits, ladder_lines, simulate
+from benches.slicebench import OPTIONS, TAPS, TOP_PLATE, TRIM_BITS, BenchError, Corner, code_bits, ladder_lines, simulate
 from benches.train import GATES, board
 from gauge.waveform import WaveformError, column, read_wrdata, sample
 
@@ -97,8 +97,8 @@ def hold_deck(corner):
             f"vinn{name} inn{name}s 0 {cm - differential / 2}",
             f"rinp{name} inp{name}s vtp{name} {corner.rsrc}",
             f"rinn{name} inn{name}s vtn{name} {corner.rsrc}",
-            f"xchp{name} vtp{name} 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32",
-            f"xchn{name} vtn{name} 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32",
+            f"xchp{name} vtp{name} 0 {TOP_PLATE}",
+            f"xchn{name} vtn{name} 0 {TOP_PLATE}",
         ]
         for bit, value in zip(range(TRIM_BITS - 1, -1, -1), code_bits(*code)):
             lines += [f"vt{name}_{bit} t{name}_{bit}s 0 {corner.vdd * value}",

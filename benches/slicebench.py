@@ -18,6 +18,9 @@ OPTIONS = "reltol=1e-4 klu"
 CONV_DELAY_NS = 0.3
 EDGE_NS = 0.3
 
+# one side of the cdac, 62 units of about 57 fF
+TOP_PLATE = "sky130_fd_pr__cap_mim_m3_1 w=42 l=42"
+
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 LADDER_CELLS = ("sar_ladder", "sar_ladref")
 
@@ -115,8 +118,8 @@ def fixture(corner, lanes):
             f"vinn{n} inn{n}s 0 {lane.cm}",
             f"rinp{n} inp{n}s vtp{n} {corner.rsrc}",
             f"rinn{n} inn{n}s vtn{n} {corner.rsrc}",
-            f"xchp{n} vtp{n} 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32",
-            f"xchn{n} vtn{n} 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32",
+            f"xchp{n} vtp{n} 0 {TOP_PLATE}",
+            f"xchn{n} vtn{n} 0 {TOP_PLATE}",
         ]
         for bit in range(TRIM_BITS - 1, -1, -1):
             lines += [f"vt{n}_{bit} t{n}_{bit}s 0 0", f"rt{n}_{bit} t{n}_{bit}s t{n}_{bit} {corner.rsrc}"]

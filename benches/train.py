@@ -1,8 +1,8 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from benches.slicebench import (OPTIONS, STEP_PS, TAPS, TRIM_BITS, BenchError, Corner, Lane, code_bits, ladder_lines,
-                                pre_regeneration, records, set_code, set_input, simulate, threshold)
+from benches.slicebench import (OPTIONS, STEP_PS, TAPS, TOP_PLATE, TRIM_BITS, BenchError, Corner, Lane, code_bits,
+                                ladder_lines, pre_regeneration, records, set_code, set_input, simulate, threshold)
 from gauge.waveform import WaveformError, column, crossings, read_wrdata, sample
 
 SLICES = 6
@@ -81,8 +81,8 @@ def slice_lines(corner, lane, fire, conv, source):
         f"vinn{n} inn{n}s 0 {negative}",
         f"rinp{n} inp{n}s vtp{n} {corner.rsrc}",
         f"rinn{n} inn{n}s vtn{n} {corner.rsrc}",
-        f"xchp{n} vtp{n} 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32",
-        f"xchn{n} vtn{n} 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32",
+        f"xchp{n} vtp{n} 0 {TOP_PLATE}",
+        f"xchn{n} vtn{n} 0 {TOP_PLATE}",
     ]
     for bit, value in zip(range(TRIM_BITS - 1, -1, -1), code_bits(*full_code(lane))):
         lines += [f"vt{n}_{bit} t{n}_{bit}s 0 {corner.vdd * value}", f"rt{n}_{bit} t{n}_{bit}s t{n}_{bit} {corner.rsrc}"]

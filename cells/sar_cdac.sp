@@ -4,137 +4,138 @@
 * capacitor array
 * One instance a unit, so that every unit draws its own mismatch. Top plates (c0) face the
 * comparators, and each half is named by its bottom-plate node.
-xcp1a_1 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ about 33 fF
-xcp1a_2 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_3 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_4 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_5 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_6 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_7 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_8 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_9 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_10 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_11 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_12 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_13 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_14 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_15 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1a_16 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_1 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_2 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_3 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_4 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_5 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_6 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_7 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_8 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_9 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_10 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_11 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_12 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_13 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_14 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_15 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp1b_16 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2h_1 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2h_2 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2h_3 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2h_4 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2h_5 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2h_6 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2h_7 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2h_8 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2l_1 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2l_2 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2l_3 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2l_4 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2l_5 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2l_6 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2l_7 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp2l_8 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp3h_1 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp3h_2 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp3h_3 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp3h_4 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp3l_1 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp3l_2 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp3l_3 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp3l_4 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp4h_1 VTP bp4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp4h_2 VTP bp4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp4l_1 VTP bp4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp4l_2 VTP bp4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp5h_1 VTP bp5h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcp5l_1 VTP bp5l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_1 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ about 33 fF
-xcn1a_2 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_3 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_4 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_5 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_6 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_7 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_8 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_9 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_10 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_11 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_12 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_13 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_14 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_15 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1a_16 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_1 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_2 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_3 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_4 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_5 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_6 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_7 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_8 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_9 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_10 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_11 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_12 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_13 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_14 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_15 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn1b_16 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2h_1 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2h_2 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2h_3 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2h_4 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2h_5 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2h_6 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2h_7 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2h_8 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2l_1 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2l_2 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2l_3 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2l_4 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2l_5 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2l_6 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2l_7 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn2l_8 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn3h_1 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn3h_2 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn3h_3 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn3h_4 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn3l_1 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn3l_2 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn3l_3 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn3l_4 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn4h_1 VTN bn4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn4h_2 VTN bn4h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn4l_1 VTN bn4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn4l_2 VTN bn4l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn5h_1 VTN bn5h sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xcn5l_1 VTN bn5l sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcp1a_1 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ about 57 fF, 49 fF at cap low
+xcp1a_2 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_3 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_4 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_5 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_6 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_7 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_8 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_9 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_10 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_11 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_12 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_13 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_14 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_15 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1a_16 VTP bp1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_1 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_2 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_3 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_4 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_5 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_6 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_7 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_8 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_9 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_10 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_11 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_12 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_13 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_14 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_15 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp1b_16 VTP bp1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2h_1 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2h_2 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2h_3 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2h_4 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2h_5 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2h_6 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2h_7 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2h_8 VTP bp2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2l_1 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2l_2 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2l_3 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2l_4 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2l_5 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2l_6 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2l_7 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp2l_8 VTP bp2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp3h_1 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp3h_2 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp3h_3 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp3h_4 VTP bp3h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp3l_1 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp3l_2 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp3l_3 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp3l_4 VTP bp3l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp4h_1 VTP bp4h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp4h_2 VTP bp4h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp4l_1 VTP bp4l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp4l_2 VTP bp4l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp5h_1 VTP bp5h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcp5l_1 VTP bp5l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_1 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ about 57 fF, 49 fF at cap low
+xcn1a_2 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_3 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_4 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_5 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_6 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_7 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_8 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_9 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_10 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_11 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_12 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_13 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_14 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_15 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1a_16 VTN bn1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_1 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_2 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_3 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_4 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_5 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_6 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_7 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_8 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_9 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_10 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_11 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_12 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_13 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_14 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_15 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn1b_16 VTN bn1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2h_1 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2h_2 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2h_3 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2h_4 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2h_5 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2h_6 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2h_7 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2h_8 VTN bn2h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2l_1 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2l_2 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2l_3 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2l_4 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2l_5 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2l_6 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2l_7 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn2l_8 VTN bn2l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn3h_1 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn3h_2 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn3h_3 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn3h_4 VTN bn3h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn3l_1 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn3l_2 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn3l_3 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn3l_4 VTN bn3l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn4h_1 VTN bn4h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn4h_2 VTN bn4h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn4l_1 VTN bn4l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn4l_2 VTN bn4l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn5h_1 VTN bn5h sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcn5l_1 VTN bn5l sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 
-* gain
-* The sampler loses 0.5% of the input. With the schematic slices Cp came out at 1.8 Cu and an
-* 18 fF capacitor on each top plate brought the gain to 1.00; the drawn slices add about 14 fF of
-* wiring each on VTP and VTN (83 fF a side for six), so that capacitor is gone.
-CwTP VTP VSS 15f $ wire estimate
-CwTN VTN VSS 15f $ wire estimate
+* top-plate wiring
+* The parasitic Cp holds input charge as the units do, so the gain is (62 Cu + Cp) / 64 Cu. The
+* drawn slices bring Cp to about 145 fF, 2.5 Cu here, and most of it does not follow the MIM
+* corner, so the unit is sized at cap low: the gain, with the sampler's 0.4% loss, is about 1.01
+* there and near 1.00 at cap high.
+CwTP VTP VSS 19f $ wire estimate, 15 fF scaled with the unit pitch
+CwTN VTN VSS 19f $ wire estimate, 15 fF scaled with the unit pitch
 
 * mode inverter
 xicaln calb CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static pin

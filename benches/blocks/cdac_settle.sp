@@ -3,7 +3,7 @@
 .param tcnv=12.5n
 .param tper=25n
 .param tedge=300p
-.param cu={sw_cap_mim_ca*(3.9+sw_cap_mim_dw*1e6)**2}
+.param cu={sw_cap_mim_ca*(5.2+sw_cap_mim_dw*1e6)**2}
 
 * board supplies through the package
 vvdd vddb 0 {vdd}

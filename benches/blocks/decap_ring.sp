@@ -19,14 +19,14 @@ Rgd gsrc gd {rsrc}
 XSD sd gd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRD vdd sd 0 sky130_fd_pr__res_high_po w=2 l=3.5 m=2
 
-* reference charge packet at 30 ns, a 0.5 pF bit half switched from ground
+* reference charge packet at 30 ns, a 0.9 pF bit half switched from ground
 Vgr grsrc 0 pulse(0 {vdd} 30n 300p 300p 100n 200n)
 Rgr grsrc gr {rsrc}
 Vgc gcsrc 0 pulse({vdd} 0 30n 300p 300p 100n 200n)
 Rgc gcsrc gc {rsrc}
 XSR vref gr cb 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSC cb gc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCB cb 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 m=1
+XCB cb 0 sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=1
 
 .control
 save vdd vref

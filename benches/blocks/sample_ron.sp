@@ -24,10 +24,10 @@ cconv conv 0 40f
 cckreg ckreg 0 15f
 
 * 200 uA drawn through the p switch during the ramp only; the load charging current adds about
-* 3% and makes the reading slightly pessimistic
+* 5% and makes the reading slightly pessimistic
 itest vtp 0 pwl(0 0 40n 0 45n 200u 355n 200u 360n 0)
-xloadp vtp 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xloadn vtn 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xloadp vtp 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xloadn vtn 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 xsample vinp vinn vtp vtn trk vdd 0 sar_sample
 

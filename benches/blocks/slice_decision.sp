@@ -24,10 +24,10 @@ rpa pas vtpa {rsrc}
 rna nas vtna {rsrc}
 rpb pbs vtpb {rsrc}
 rnb nbs vtnb {rsrc}
-xcpa vtpa 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32
-xcna vtna 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32
-xcpb vtpb 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32
-xcnb vtnb 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=32
+xcpa vtpa 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xcna vtna 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xcpb vtpb 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xcnb vtnb 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * trim code 0
 vlo lo 0 0
