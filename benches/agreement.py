@@ -4,8 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from benches.model import (cdac_of, corner_temperature, cpu_seconds, half_charges, halves_of, mean_parasitics,
-                           measure_sampler, print_cdac, top_plate_capacitance)
+from benches.blockruns import (cdac_of, corner_temperature, cpu_seconds, half_charges, halves_of, mean_parasitics,
+                               measure_sampler, print_cdac, top_plate_capacitance)
 from benches.offset import lanes_of, untrimmed_offsets
 from benches.slicebench import BenchError, Corner, simulate
 from gauge.spectrum import sndr_db

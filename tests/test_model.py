@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 import benches.model
-from benches.model import excess_noise_factors, fit_sampler, halves_of, input_pair, parasitics, worst_figures
+from benches.blockruns import fit_sampler, halves_of, parasitics
+from benches.model import excess_noise_factors, input_pair, worst_figures
 from benches.slicebench import BenchError, Corner, Lane
 from model import HALVES, UNITS, Cdac, Converter, ModelError, Sampler, Slices, printed_values
 from model.converter import BOLTZMANN
